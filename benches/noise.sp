@@ -1,0 +1,171 @@
+* noise: integrated output noise in hold, each stage's share, and the sampled kT/C
+.include benches/hold_net.inc
+
+vdd vdd 0 {vdd}
+vvcm vcm 0 0.9
+vlow low 0 0
+vhigh high 0 {vdd}
+xbias vdd 0 low high ibn ibnc ibref ibcmi ibp ibpc bias_ok lifsha_bias
+xota vdd 0 sn sp drivep driven outp outn vcm vcmi low high high low low high
++ ibn ibnc ibref ibcmi ibp ibpc vcmfb lifsha_amp
+xhold vdd 0 sp sn outp outn vcm vcmi lifsha_hold
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
+
+* loop closed through 0 V, which also carries the beta test
+vzp drivep outp dc 0 ac 0
+vzn driven outn dc 0 ac 0
+
+* CMFB node servo, noiseless as in the stability bench
+bservo servo 0 v = v(ibref) + 10*((v(outp)+v(outn))/2 - 0.9)
+rservo servo vcmfb 1e10 noisy=0
+
+* CORNER PROBES
+btemp kelvin 0 v = temper + 273.15
+vunit unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+* zeros fail the checks below if a vector is missing
+let vsupply = 0
+let outcm = 0
+let outdm = 1
+let o1cm = 0
+let o2cm = 0
+let tempk = 0
+let vsupply = v(vdd)
+let outcm = (v(outp)+v(outn))/2
+let outdm = abs(v(outp)-v(outn))
+let o1cm = (v(xota.o1p)+v(xota.o1n))/2
+let o2cm = (v(xota.o2p)+v(xota.o2n))/2
+let tempk = v(kelvin)
+echo "out_cm_v = $&outcm"
+echo "o1_cm_v = $&o1cm"
+echo "o2_cm_v = $&o2cm"
+if abs(outcm-0.9) > 0.05 | outdm > 0.01
+  echo "ERROR: hold outputs away from 0.9 V"
+  quit 1
+end
+if o1cm < 0.15 | o1cm > vsupply-0.15 | o2cm < 0.15 | o2cm > vsupply-0.15
+  echo "ERROR: o1 or o2 railed"
+  quit 1
+end
+if tempk < 200 | tempk > 400
+  echo "ERROR: temperature not read"
+  quit 1
+end
+set tempk = "$&tempk"
+
+* HOLD NOISE
+* The per-device vectors in noise2 exist only with the summary count (the last 1).
+noise v(outp,outn) vzp dec 20 1k 10g 1
+setplot noise2
+set nfet = msky130_fd_pr__nfet_01v8
+set pfet = msky130_fd_pr__pfet_01v8
+let total2 = -1
+let total2 = onoise_total^2
+
+* Device vectors are named with dots, so they are quoted, and $d[1] stands for $d
+* because ngspice reads a following dot as part of the variable's name.
+
+let stage1 = 0
+foreach d xota.xm0 xota.xm1a xota.xm1b xota.xm4p xota.xm4n xota.xm5pa xota.xm5pb xota.xm5na xota.xm5nb xota.xdbp xota.xdbpc
+  let stage1 = stage1 + "onoise_total.m.$d[1].$pfet"^2
+end
+foreach d xota.xm2p xota.xm2n xota.xm3p xota.xm3n xota.xdbn xota.xdbnc
+  let stage1 = stage1 + "onoise_total.m.$d[1].$nfet"^2
+end
+
+let stage2 = 0
+foreach d xota.xm6p xota.xm6n
+  let stage2 = stage2 + "onoise_total.m.$d[1].$pfet"^2
+end
+foreach d xota.xm7pa xota.xm7pb xota.xm7na xota.xm7nb
+  let stage2 = stage2 + "onoise_total.m.$d[1].$nfet"^2
+end
+
+* stage 3 with the CMFB
+let stage3 = 0
+foreach d xota.xm9p xota.xm9n xota.xsw1pp xota.xsw1np xota.xsw2pp xota.xsw2np xota.xsw3pp xota.xsw3np xota.xsw4pp xota.xsw4np
+  let stage3 = stage3 + "onoise_total.m.$d[1].$pfet"^2
+end
+foreach d xota.xm8p xota.xm8n xota.xm10p xota.xm10n xota.xm11p xota.xm11n xota.xdref xota.xsw1pn xota.xsw1nn xota.xsw2pn xota.xsw2nn xota.xsw3p xota.xsw3n xota.xsw4p xota.xsw4n
+  let stage3 = stage3 + "onoise_total.m.$d[1].$nfet"^2
+end
+
+* hold switches, resets, clamps and the vcmi generator
+let switch = 0
+foreach d xota.xrs1p xota.xpd1 xota.xpd2 xota.xpd3 xota.xpd4 xota.xcmi xota.xcmion
+  let switch = switch + "onoise_total.m.$d[1].$pfet"^2
+end
+foreach d xhold.xflipap xhold.xflipdp xhold.xflipan xhold.xflipdn xhold.xinp xhold.xinn xhold.xbpp xhold.xbpn xhold.xclrp xhold.xclrn xhold.xshort xota.xrs1n xota.xrs2n xota.xpd5 xota.xpd6 xota.xpd7 xota.xpd8 xota.xpd9 xota.xpd10 xota.xpd11 xota.xpd12 xota.xpd13 xota.xpd14 xota.xcmis xota.xdcmi
+  let switch = switch + "onoise_total.m.$d[1].$nfet"^2
+end
+
+let bias = 0
+foreach d xbias.xm3 xbias.xm4 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xmp4 xbias.xmpu xbias.xmpc xbias.xmsp xbias.xmap xbias.xmbp xbias.xmop
+  let bias = bias + "onoise_total.m.$d[1].$pfet"^2
+end
+foreach d xbias.xm1 xbias.xm2 xbias.xmn1 xbias.xmn2 xbias.xmdet xbias.xminj xbias.xmnc xbias.xmkc xbias.xmsn xbias.xman xbias.xmbn xbias.xmon
+  let bias = bias + "onoise_total.m.$d[1].$nfet"^2
+end
+let bias = bias + "onoise_total_r.xbias.xr1.rbody"^2 + "onoise_total_r.xbias.xr1.rhead"^2
+
+* A device missing from every group, or named twice, shows up here.
+let groups2 = stage1 + stage2 + stage3 + switch + bias
+let closure = groups2/total2
+echo "group_closure = $&closure"
+if total2 <= 0 | abs(closure-1) > 0.01
+  echo "ERROR: stage shares do not add up to onoise_total"
+  quit 1
+end
+
+let stage1_uv = 1e6*sqrt(stage1)
+let stage2_uv = 1e6*sqrt(stage2)
+let stage3_uv = 1e6*sqrt(stage3)
+let switch_uv = 1e6*sqrt(switch)
+let bias_uv = 1e6*sqrt(bias)
+let amp_uv = 1e6*sqrt(total2)
+echo "stage1_uv = $&stage1_uv"
+echo "stage2_uv = $&stage2_uv"
+echo "stage3_uv = $&stage3_uv"
+echo "switch_uv = $&switch_uv"
+echo "bias_uv = $&bias_uv"
+echo "amp_uv = $&amp_uv"
+set amp_uv = "$&amp_uv"
+
+* FEEDBACK FACTOR AND UNIT CAPACITOR
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = 0.5
+alter @vzn[acphase] = 180
+ac lin 1 1e6 1e6
+let beta = -1
+let unit_pf = -1
+let beta = real((v(sp)-v(sn))/(v(outp)-v(outn)))
+let unit_pf = 1e12*abs(i(vunit))/(2*pi*frequency)
+if beta < 0.3 | beta > 1
+  echo "ERROR: feedback factor out of range"
+  quit 1
+end
+if unit_pf < 0.15 | unit_pf > 0.25
+  echo "ERROR: unit capacitor out of range"
+  quit 1
+end
+
+* SAMPLED NOISE AND TOTAL
+* The total is an estimate: .noise in hold plus the kT/C that the bottom-plate switch
+* samples, because ngspice has no periodic noise analysis.
+* C1 + CD is 14 units
+let ktc_uv = 1e6*sqrt(2*boltz*$tempk/(beta*14*unit_pf*1e-12))
+let total_uv = sqrt($amp_uv^2 + ktc_uv^2)
+echo "temp_k = $tempk"
+echo "unit_pf = $&unit_pf"
+echo "beta = $&beta"
+echo "ktc_uv = $&ktc_uv"
+echo "total_uv = $&total_uv"
+.endc
+.end

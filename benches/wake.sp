@@ -1,0 +1,28 @@
+* wake: clock running, full-scale dc input, pd held for 2 us and released at four phases of the clock period
+.include benches/sha_env.inc
+
+.param release=2u
+vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+vpd pds 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
+vinp inps 0 1.25
+vinn inns 0 0.55
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* releases 0, 25, 50 and 75 ns after a rising clock edge; $step[1] stands for $step
+* because ngspice reads the dot after it as part of the name
+foreach step 0 1 2 3
+  let release = 2e-6 + $step*25e-9
+  alterparam release = $&release
+  reset
+  save clk outp outn
+  tran 0.5n 3600n
+  let outd = v(outp)-v(outn)
+  wrdata wake$step[1].dat clk outd
+  destroy
+end
+.endc
+.end

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the
+specification and the plan and worked concrete cases through it by hand and with small
+numerical models. A second review of the plan, also by reading alone, added R1 to R4.
+Each row gives the failing case, its severity, what we did about it and the run that
+covers it now. Where that run is missing, the row says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Sized by nested Miller rules with gmf = gm1, the hold loop has closed-loop poles
+       at +80 +/- j146 MHz and oscillates.
+     - blocks
+     - Sized from the RNMC transfer function, gmf taken from the other half's
+       first-stage output as the output PMOS. Simulation then showed that gmf = gm3
+       leaves only 22 deg once the loop is broken at the outputs, so gmf is about
+       2 gm3 (see ``failures.rst``).
+     - ``pm`` at every corner (phase_margin); the planted fault
+       ``tests/faults/gmf_same_half.patch`` must fail phase_margin.
+   * - DR2
+     - A Bode reading at the first 0 dB crossing passes a loop whose open loop has
+       right-half-plane poles.
+     - blocks verification
+     - ``pm`` kicks the closed hold loop first and requires the kick to die away,
+       then takes the worst margin over every crossing and reports a negative margin
+       when the kick test fails.
+     - ``tests/meas/margin.test`` (two crossings, unstable loop, both orders);
+       ``pm``.
+   * - DR3
+     - For common mode the cross-connected Cm1 and gmf act as same-half elements, and
+       with a stage 2 common-mode gain of 1 the common-mode loop has right-half-plane
+       poles that the CMFB loop alone never shows.
+     - blocks
+     - Split-source local common-mode loads on stages 1 and 2 (stage 2 common-mode
+       gain 0.50 at tt), gmf about 2.4 gm3, the common-mode loop broken at the output
+       stage drains so that the CMFB, Cm1 and the feedback network all count.
+     - ``pm`` (cm_phase_margin at every corner, common-mode kick).
+   * - DR4
+     - The noise budget counted kT/C without beta and only stage 1, so the real total
+       was near 290 uV at 85 C.
+     - blocks
+     - ``noise`` integrates the hold-state .noise of all three stages, prints each
+       stage's share and adds 2kT/(beta(C1 + CD)), as an estimate. C1 + CD was raised
+       to 10 + 4 units and Cm1 to 4 pF.
+     - ``noise`` at every corner. Still 5 uV over the limit at ff_hot (pending).
+   * - DR5
+     - Clamping the CMFB control node with its capacitors attached leaves them far
+       from their operating charge, and the common mode needs about 8 clocks after
+       release.
+     - blocks
+     - The CMFB senses through 0.1 pF and refreshes with an equal capacitor every
+       clock, so a wrong charge decays by about 40% a clock. The one-shot preset after
+       release belongs to the control logic, which is not built yet.
+     - ``wake`` at every corner (differential hold within 0.5 mV). The preset is
+       pending with the logic.
+   * - DR6
+     - An NMOS switch passing 0.9 V with a 1.62 V gate at ss_cold is off, so CD is
+       never cleared and the gain is near 1.
+     - blocks
+     - Transmission gates turned out dead at mid-rail too (97 kohm at 0.9 V for 10 um
+       at ss_cold), so every switch in the signal path at or above vcmi is
+       bootstrapped. Only the CMFB refresh and power-down clamps are transmission
+       gates.
+     - ``func`` at every corner (function); ``track``.
+   * - DR7
+     - With the sampling state forced in power-down the bootstrap gate floats and
+       leaks away, and the transmit burst passes the pad.
+     - costs margin
+     - In power-down every bootstrap cell is held in precharge (switch gate at vss,
+       capacitor across the supply), and the plates are clamped to vcm.
+     - ``wake`` at ff_hot, ``pd``.
+   * - DR8
+     - With pd low through a supply ramp the flops may power up with ready high.
+     - minor
+     - The bias gives a bias_ok flag from its start-up leg for the logic's reset.
+     - Not built: the logic and its reset test are pending.
+   * - DR9
+     - Each side of a folded cascode slews with half the tail current, and the
+       current falls to 0.63 of typical at ss_cold, so slewing alone takes 14 ns.
+     - costs margin
+     - Tail 240 uA at typical (0.73 of it at ss_cold with this bias), slewing counted
+       per side.
+     - ``settle`` at ss_cold and ss_hot, settle_mismatch at typical.
+   * - DR10
+     - The CI time of the long records and the mismatch run comes near the limit.
+     - costs margin
+     - Warm-up of 8 holds, power over 10 cycles after 2, the fault on the short
+       ``pm`` bench, and ``make test`` prints each bench's CPU time.
+     - The CI log.
+   * - DR11
+     - The MIM units did not add up, and the CMFB and flip network add to the load.
+     - minor
+     - Units are counted from the netlists (README), and the CMFB capacitors and the
+       flip network load the outputs in ``pm``, ``noise`` and ``settle``.
+     - ``pm`` and ``settle`` at the ss corners (cap high).
+   * - R1
+     - With pd synchronised before the bias starts, a release just after a clock edge
+       can push the first settled sample past 1 us.
+     - blocks
+     - The bias starts directly from pd; only the phases follow the clock. The wake
+       bench still releases at one clock phase.
+     - ``wake`` at every corner for one release phase. Stepping the release through
+       a clock period is pending.
+   * - R2
+     - A bias that never starts after the supply ramp passes the start-up row, because
+       its final current is the leakage it never left.
+     - blocks
+     - ``startup`` ramps from fully discharged nodes and fails unless the final current
+       of both cases lies between 0.4 and 1.6 times the designed 10 uA.
+     - ``startup`` at every corner (bias_start).
+   * - R3
+     - Nothing checks that ready marks a settled sample, early or late.
+     - blocks
+     - To be built with lifsha_ctrl: the wake bench runs the logic as transistors and
+       fails on any marked hold outside 0.5 mV.
+     - Not built: pending with the logic.
+   * - R4
+     - The outputs are shorted at the clock edge on which the next stage samples.
+     - blocks
+     - To be built: a sampling phase for the next stage that falls before ph2, and the
+       output short delayed after it, checked on a switched 1 pF load.
+     - Not built: pending.
