@@ -42,7 +42,7 @@ covers it now. Where that run is missing, the row says so and the item stands in
        poles that the CMFB loop alone never shows.
      - blocks
      - Split-source local common-mode loads on stages 1 and 2 (stage 2 common-mode
-       gain 0.50 at tt), gmf about 2.4 gm3, the common-mode loop broken at the output
+       gain 0.55 at tt), gmf about 2.3 gm3, the common-mode loop broken at the output
        stage drains so that the CMFB, Cm1 and the feedback network all count.
      - ``pm`` (cm_phase_margin at every corner, common-mode kick).
    * - DR4
@@ -52,7 +52,7 @@ covers it now. Where that run is missing, the row says so and the item stands in
      - ``noise`` integrates the hold-state .noise of all three stages, prints each
        stage's share and adds 2kT/(beta(C1 + CD)), as an estimate. C1 + CD was raised
        to 10 + 4 units and Cm1 to 4 pF.
-     - ``noise`` at every corner. Still 5 uV over the limit at ff_hot (pending).
+     - ``noise`` at every corner. Still 18 uV over the limit at ff_hot (pending).
    * - DR5
      - Clamping the CMFB control node with its capacitors attached leaves them far
        from their operating charge, and the common mode needs about 8 clocks after

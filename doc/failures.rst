@@ -75,7 +75,7 @@ partly cancelled by gmf = gm3. The output node's local loop through Cm1 and gmf 
 has little net negative gain near its crossover. A three-node nodal model reproduced
 15 to 20 deg.
 
-*Fix:* gmf is about twice gm3 and Cm2 was raised, which gives 62 to 81 deg over the
+*Fix:* gmf is about twice gm3 and Cm2 was raised, which gives 57 to 77 deg over the
 four corners.
 
 Cascode in triode at ff_hot
@@ -111,8 +111,8 @@ Noise over the limit
 CMFB trim device carried 350 uA at 4.7 mS straight into the output node.
 
 *Fix:* the output sink is split into a fixed, high-Vov share and a small CMFB trim,
-Cm1 is 4 pF, the input pair runs in weak inversion, and C1 + CD is 10 + 4 units. The
-row is still open at ff_hot (see ``runs/attempts.rst``).
+Cm1 is 4 pF, the input pair runs near weak inversion, and C1 + CD is 10 + 4 units. The
+row is still open at ff_hot, at 268 uV (see ``runs/attempts.rst``).
 
 Bias core stuck at ss_cold
 --------------------------
@@ -144,3 +144,15 @@ seconds in a plain ngspice run.
 with the 1 GH inductor that gave the CMFB node its operating point.
 
 *Fix:* a noiseless 10 Gohm resistor does the same job.
+
+Delay cell drawing current at ss_hot
+------------------------------------
+
+``pd`` read 1.17 uA at ss_hot, although it read 10 nA at ff_hot.
+
+*Cause:* each dlygate4sd3_1 in the phase generator drew 0.39 uA at ss_hot in either
+state, through its 0.42/0.5 um hvt PMOS. The same cell draws 0.1 nA at ff_hot, and
+the other delay cells of the library draw about 10 pA at ss_hot, so this is a quirk of
+the kit's ss model for that device size.
+
+*Fix:* clkdlybuf4s50_1 sets the delays instead. ``pd`` reads 0.9 nA at ss_hot.

@@ -63,10 +63,17 @@ noise (at most 250 uV rms differential, estimate)
      -
      - 248.3
      - 274.5
+   * - 8
+     - attempt 6 with the trim share of the output sink moved back to about 110 uA and
+       gm3 lowered to 1.9 mS for the ff_hot phase margin; this is the design as
+       committed (``signoff run signoff/lifsha.toml``)
+     - 229.5
+     - 202.3
+     - 243.8
+     - 267.7
 
-Attempt 5 met noise at three corners but drew 4.27 mW at tt. The design as committed
-is attempt 6 with the trim share of the output sink moved back (about 110 uA). The
-row stays open at ss_hot and ff_hot. What moves it: the folding current sinks carry a
+Attempt 5 met noise at three corners but drew 4.27 mW at tt. With attempt 8 the row
+stays open at ff_hot only. What moves it: the folding current sinks carry a
 third of the amplifier's noise power at ff_hot and cannot take more Vov at ss_cold,
 where the first-stage output sits at 0.48 V. A first-stage common mode that follows an
 NMOS threshold instead of a PMOS one would free that headroom.

@@ -50,7 +50,27 @@ Figures from `signoff run signoff/lifsha.toml`, on the schematic (no layout is
 extracted yet), worst over the corners tt, ss_cold, ss_hot and ff_hot. Settling
 mismatch is over 20 fixed-seed samples at tt.
 
-RESULTS_TABLE
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| function (held gain) | 0.7071 to 0.7214 | 0.71417 | ss_hot | func |
+| settle (error at 40 ns) | at most 0.5 mV | 0.469 mV | ss_hot | settle |
+| settle_mismatch | at most 0.5 mV | 0.020 mV | tt, 20 samples | settle |
+| offset (sigma, reported only) | none | 2.76 mV | tt, 20 samples | settle |
+| phase_margin | at least 55 deg | 56.9 deg | ff_hot | pm |
+| cm_phase_margin | at least 45 deg | 129.4 deg | tt | pm |
+| bias_start | at most 500 ns | 174 ns | ss_cold | startup |
+| sfdr | at least 64 dB | 68.1 dB | ss_hot | sfdr |
+| sfdr_stretch (tt) | at least 70 dB | 84.0 dB | tt | sfdr |
+| wake_up (latest of four release phases) | at most 1000 ns | 540 ns | ss_cold | wake |
+| pd_current | at most 1 uA | 0.0097 uA | ff_hot | pd |
+| power (tt) | at most 4.0 mW | 3.82 mW | tt | power |
+| noise (estimate) | at most 250 uV | 268 uV, not met | ff_hot | noise |
+| phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | phases |
+| phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | phases |
+| boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | track |
+| flip_ron | at most 150 ohm | 132 ohm | ss_hot | track |
+
+The model, logic and flow rows have no bench yet.
 
 Open rows and parts that are not built yet are listed in `signoff/pending`, which
 `make test` prints.
