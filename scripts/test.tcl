@@ -8,11 +8,12 @@ proc banner {text} {
 }
 
 proc run {args} {
-    # Streams the command's output and returns its exit code.
+    # Streams the command's output, keeps its last line and returns its exit code.
     set channel [open |[list {*}$args 2>@1] r]
     while {[gets $channel line] >= 0} {
         puts $line
         flush stdout
+        set ::lastLine $line
     }
     if {[catch {close $channel} message options]} {
         set code [lindex [dict get $options -errorcode] end]
@@ -30,10 +31,12 @@ proc run {args} {
 
 # UNIT TESTS
 banner "unit tests"
+set lastLine ""
 if {[run tclsh tests/run.tcl] != 0} {
     puts stderr "test: unit tests failed"
     set status 1
 }
+set unitSummary $lastLine
 
 # SIGNOFF
 set configs [lsort [glob -nocomplain signoff/*.toml]]
@@ -87,4 +90,7 @@ foreach config $configs {
     }
 }
 
+# The unit tests' count closes the log.
+banner "unit tests"
+puts "unit: $unitSummary"
 exit $status
