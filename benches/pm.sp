@@ -12,7 +12,8 @@ xhold vdd 0 sp sn outp outn vcm vcmi lifsha_hold
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
 
-* every loop passes from the output stage drains to the outputs
+* Every loop passes from the output stage drains to the outputs. The return ratio is
+* taken there by Middlebrook's double injection: a series voltage, then a shunt current.
 vzp drivep outp dc 0 ac 0
 vzn driven outn dc 0 ac 0
 izp 0 outp dc 0 ac 0

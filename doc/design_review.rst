@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
 specification and the plan and worked concrete cases through it by hand and with small
 numerical models. A second review of the plan, also by reading alone, added R1 to R4.
 Each row gives the failing case, its severity, what we did about it and the run that
-covers it now. Where that run is missing, the row says so and the item stands in
+covers it now. Figures in the fix column come from runs of the named bench on the
+schematic. Where that run is missing, the row says so and the item stands in
 ``signoff/pending``.
 
 .. list-table::

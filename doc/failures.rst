@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was brought up on the schematic. The
-figures come from ``signoff sim`` runs of the named bench.
+Each failure below was met while the first cut was brought up. Every figure comes from
+a ``signoff sim`` run of the named bench on the schematic, or from a scratch deck run
+the same way where the text says so.
 
 CMOS switches dead at mid-rail
 ------------------------------

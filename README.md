@@ -73,7 +73,10 @@ mismatch is over 20 fixed-seed samples at tt.
 The model, logic and flow rows have no bench yet.
 
 Open rows and parts that are not built yet are listed in `signoff/pending`, which
-`make test` prints.
+`make test` prints. Each block's shortest bench was also run once at the crossings of
+the ranges (fast and hot at 1.62 V, passives against transistors) with
+`crossings/lifsha_crossings.toml`, outside CI, and met every row there
+(`runs/crossings.rst`).
 
 ## Use
 
@@ -104,4 +107,5 @@ make test    # unit tests, signoff run on every configuration, pending list, ben
 | tests/ | unit tests of the scripts, planted faults |
 | signoff/ | configuration, the copied limits, the pending list |
 | doc/ | design review and failure notes |
-| runs/ | attempts on rows that are still open |
+| crossings/ | configuration of the crossing runs, outside CI |
+| runs/ | crossing results and attempts on rows that are still open |
