@@ -109,9 +109,10 @@ schematic. Where that run is missing, the row says so and the item stands in
        can push the first settled sample past 1 us.
      - blocks
      - The bias starts directly from pd; only the phases follow the clock. The wake
-       bench still releases at one clock phase.
-     - ``wake`` at every corner for one release phase. Stepping the release through
-       a clock period is pending.
+       bench releases pd at 0, 25, 50 and 75 ns into the clock period with a
+       full-scale dc input and reports the latest (540 ns at ss_cold).
+     - ``wake`` at every corner (wake_up); ``tests/meas/scripts.test`` wake-2 for the
+       latest of several releases.
    * - R2
      - A bias that never starts after the supply ramp passes the start-up row, because
        its final current is the leakage it never left.

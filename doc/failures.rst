@@ -91,7 +91,10 @@ left, and the stage with its cross-coupled common-mode load no longer had a posi
 differential output conductance.
 
 *Fix:* the cascode bias diode was resized so that every stage 1 device keeps at least
-85 mV above Vdsat at all four corners.
+85 mV above Vdsat at all four corners. The same rise of phase came back at ff_hot after
+later resizing, with every device saturated and the kick in hold decaying. Since the
+margin is the angle from -1, ``meas/margin.tcl`` now drops whole turns of phase, with
+a test for that case.
 
 Slewing at ss_cold
 ------------------
