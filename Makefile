@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all sim test unit clean
+.PHONY: all sim test unit layout layout-png clean
 
 all: test
 
@@ -11,6 +11,12 @@ sim:
 
 unit:
 	$(TCLSH) tests/run.tcl
+
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+layout-png: layout
+	$(TCLSH) scripts/layout_png.tcl
 
 test:
 	$(TCLSH) scripts/test.tcl

@@ -18,12 +18,13 @@ vinn inns 0 pwl(0 0.9 805n 0.9 806n {0.9+2*step} 905n {0.9+2*step} 906n {0.9+1.5
 
 .control
 set num_threads=1
-save clk outp outn inps inns
+save clk outp outn inps inns vcm
 tran 0.5n 1700n
 let outd = v(outp)-v(outn)
 let ind = v(inps)-v(inns)
+let cmerror = (v(outp)+v(outn))/2 - v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat clk outd ind
+wrdata func.dat clk outd ind cmerror
 .endc
 .end

@@ -5,9 +5,9 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 vlow low 0 0
 vhigh high 0 {vdd}
-xbias vdd 0 low high ibn ibnc ibref ibcmi ibp ibpc bias_ok lifsha_bias
+xbias vdd 0 low high ibn ibnc ibcmi ibp ibpc bias_ok lifsha_bias
 xota vdd 0 sn sp drivep driven outp outn vcm vcmi low high high low low high
-+ ibn ibnc ibref ibcmi ibp ibpc vcmfb lifsha_amp
++ ibn ibnc ibcmi ibp ibpc vcmfb lifsha_amp
 xhold vdd 0 sp sn outp outn vcm vcmi lifsha_hold
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
@@ -17,13 +17,18 @@ vzp drivep outp dc 0 ac 0
 vzn driven outn dc 0 ac 0
 
 * CMFB node servo, noiseless as in the stability bench
-bservo servo 0 v = v(ibref) + 10*((v(outp)+v(outn))/2 - 0.9)
+bservo servo 0 v = v(xota.vref) + 10*((v(outp)+v(outn))/2 - 0.9)
 rservo servo vcmfb 1e10 noisy=0
 
 * CORNER PROBES
 btemp kelvin 0 v = temper + 273.15
-vunit unit 0 dc 0 ac 1
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* C1 + CD of each side, from the current that a second hold network draws into its
+* summing nodes, held at vcm, when its outputs are driven
+xsize vdd 0 sizep sizen sizeout sizeout vcm vcm lifsha_hold
+vsizeout sizeout 0 dc 0.9 ac 0
+vsizep sizep vcm dc 0
+vsizen sizen vcm dc 0
 
 .control
 set num_threads=1
@@ -72,42 +77,25 @@ let total2 = onoise_total^2
 * Device vectors are named with dots, so they are quoted, and $d[1] stands for $d
 * because ngspice reads a following dot as part of the variable's name.
 
-let stage1 = 0
-foreach d xota.xm0 xota.xm1a xota.xm1b xota.xm4p xota.xm4n xota.xm5pa xota.xm5pb xota.xm5na xota.xm5nb xota.xdbp xota.xdbpc
-  let stage1 = stage1 + "onoise_total.m.$d[1].$pfet"^2
+* sampler and input switches, the lifsha_boot cells first
+let sampler = 0
+foreach cell xhold.xbootp xhold.xbootn xhold.xsampler.xflipap xhold.xsampler.xflipdp xhold.xsampler.xflipan xhold.xsampler.xflipdn xhold.xsampler.xclearp xhold.xsampler.xclearn xhold.xsampler.xshort
+  foreach d xtop xup1 xup2 xpass
+    let sampler = sampler + "onoise_total.m.$cell[1].$d[1].$pfet"^2
+  end
+  foreach d xsw xlow xlowpd xcasc xoff xoffpd xstart1 xstart2 xstartpd xhold xin
+    let sampler = sampler + "onoise_total.m.$cell[1].$d[1].$nfet"^2
+  end
 end
-foreach d xota.xm2p xota.xm2n xota.xm3p xota.xm3n xota.xdbn xota.xdbnc
-  let stage1 = stage1 + "onoise_total.m.$d[1].$nfet"^2
+foreach d xhold.xsampler.xclampapp xhold.xsampler.xclampanp xhold.xsampler.xclampdpp xhold.xsampler.xclampdnp
+  let sampler = sampler + "onoise_total.m.$d[1].$pfet"^2
 end
-
-let stage2 = 0
-foreach d xota.xm6p xota.xm6n
-  let stage2 = stage2 + "onoise_total.m.$d[1].$pfet"^2
-end
-foreach d xota.xm7pa xota.xm7pb xota.xm7na xota.xm7nb
-  let stage2 = stage2 + "onoise_total.m.$d[1].$nfet"^2
-end
-
-* stage 3 with the CMFB
-let stage3 = 0
-foreach d xota.xm9p xota.xm9n xota.xsw1pp xota.xsw1np xota.xsw2pp xota.xsw2np xota.xsw3pp xota.xsw3np xota.xsw4pp xota.xsw4np
-  let stage3 = stage3 + "onoise_total.m.$d[1].$pfet"^2
-end
-foreach d xota.xm8p xota.xm8n xota.xm10p xota.xm10n xota.xm11p xota.xm11n xota.xdref xota.xsw1pn xota.xsw1nn xota.xsw2pn xota.xsw2nn xota.xsw3p xota.xsw3n xota.xsw4p xota.xsw4n
-  let stage3 = stage3 + "onoise_total.m.$d[1].$nfet"^2
-end
-
-* hold switches, resets, clamps and the vcmi generator
-let switch = 0
-foreach d xota.xrs1p xota.xpd1 xota.xpd2 xota.xpd3 xota.xpd4 xota.xcmi xota.xcmion
-  let switch = switch + "onoise_total.m.$d[1].$pfet"^2
-end
-foreach d xhold.xflipap xhold.xflipdp xhold.xflipan xhold.xflipdn xhold.xinp xhold.xinn xhold.xbpp xhold.xbpn xhold.xclrp xhold.xclrn xhold.xshort xota.xrs1n xota.xrs2n xota.xpd5 xota.xpd6 xota.xpd7 xota.xpd8 xota.xpd9 xota.xpd10 xota.xpd11 xota.xpd12 xota.xpd13 xota.xpd14 xota.xcmis xota.xdcmi
-  let switch = switch + "onoise_total.m.$d[1].$nfet"^2
+foreach d xhold.xsampler.xbpp xhold.xsampler.xbpn xhold.xsampler.xclampapn xhold.xsampler.xclampann xhold.xsampler.xclampdpn xhold.xsampler.xclampdnn
+  let sampler = sampler + "onoise_total.m.$d[1].$nfet"^2
 end
 
 let bias = 0
-foreach d xbias.xm3 xbias.xm4 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xmp4 xbias.xmpu xbias.xmpc xbias.xmsp xbias.xmap xbias.xmbp xbias.xmop
+foreach d xbias.xm3 xbias.xm4 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xmpu xbias.xmpc xbias.xmsp xbias.xmap xbias.xmbp xbias.xmop
   let bias = bias + "onoise_total.m.$d[1].$pfet"^2
 end
 foreach d xbias.xm1 xbias.xm2 xbias.xmn1 xbias.xmn2 xbias.xmdet xbias.xminj xbias.xmnc xbias.xmkc xbias.xmsn xbias.xman xbias.xmbn xbias.xmon
@@ -115,55 +103,126 @@ foreach d xbias.xm1 xbias.xm2 xbias.xmn1 xbias.xmn2 xbias.xmdet xbias.xminj xbia
 end
 let bias = bias + "onoise_total_r.xbias.xr1.rbody"^2 + "onoise_total_r.xbias.xr1.rhead"^2
 
-* A device missing from every group, or named twice, shows up here.
-let groups2 = stage1 + stage2 + stage3 + switch + bias
-let closure = groups2/total2
-echo "group_closure = $&closure"
-if total2 <= 0 | abs(closure-1) > 0.01
-  echo "ERROR: stage shares do not add up to onoise_total"
+* AMPLIFIER BY NAME
+* An extracted amplifier has its devices renumbered, so its stages can be named on the
+* schematic only. One device of each stage is looked up first. The lookup goes through
+* set, because "if $?&name" warns about a missing vector and that voids the run.
+let named = 0
+set found = "$?&onoise_total.m.xota.xm1a.msky130_fd_pr__pfet_01v8"
+let named = named + $found
+set found = "$?&onoise_total.m.xota.xm6p.msky130_fd_pr__pfet_01v8"
+let named = named + $found
+set found = "$?&onoise_total.m.xota.xm9p.msky130_fd_pr__pfet_01v8"
+let named = named + $found
+if named > 0.5 & named < 2.5
+  echo "ERROR: some amplifier stages are found by name and some are not"
   quit 1
 end
 
-let stage1_uv = 1e6*sqrt(stage1)
-let stage2_uv = 1e6*sqrt(stage2)
-let stage3_uv = 1e6*sqrt(stage3)
-let switch_uv = 1e6*sqrt(switch)
+let amp = -1
+if named > 2.5
+  let stage1 = 0
+  foreach d xota.xm0 xota.xm1a xota.xm1b xota.xm4p xota.xm4n xota.xm5p xota.xm5n xota.xdbp xota.xdbpc
+    let stage1 = stage1 + "onoise_total.m.$d[1].$pfet"^2
+  end
+  foreach d xota.xm2p xota.xm2n xota.xm3p xota.xm3n xota.xdbn xota.xdbnc
+    let stage1 = stage1 + "onoise_total.m.$d[1].$nfet"^2
+  end
+  foreach d xota.xr1p xota.xr1n
+    let stage1 = stage1 + "onoise_total_r.$d[1].rbody"^2 + "onoise_total_r.$d[1].rhead"^2
+  end
+
+  let stage2 = 0
+  foreach d xota.xm6p xota.xm6n
+    let stage2 = stage2 + "onoise_total.m.$d[1].$pfet"^2
+  end
+  foreach d xota.xm7p xota.xm7n
+    let stage2 = stage2 + "onoise_total.m.$d[1].$nfet"^2
+  end
+  foreach d xota.xr2p xota.xr2n
+    let stage2 = stage2 + "onoise_total_r.$d[1].rbody"^2 + "onoise_total_r.$d[1].rhead"^2
+  end
+
+  * stage 3 with the CMFB
+  let stage3 = 0
+  foreach d xota.xm9p xota.xm9n xota.xrp xota.xsw1pp xota.xsw1np xota.xsw2pp xota.xsw2np xota.xsw3pp xota.xsw3np xota.xsw4pp xota.xsw4np
+    let stage3 = stage3 + "onoise_total.m.$d[1].$pfet"^2
+  end
+  foreach d xota.xm8p xota.xm8n xota.xm10p xota.xm10n xota.xrn xota.xrt xota.xsw1pn xota.xsw1nn xota.xsw2pn xota.xsw2nn xota.xsw3p xota.xsw3n xota.xsw4p xota.xsw4n
+    let stage3 = stage3 + "onoise_total.m.$d[1].$nfet"^2
+  end
+
+  * resets, clamps and the vcmi generator
+  let switch = 0
+  foreach d xota.xrs1p xota.xpd1 xota.xpd2 xota.xpd3 xota.xpd4 xota.xcmi xota.xcmion
+    let switch = switch + "onoise_total.m.$d[1].$pfet"^2
+  end
+  foreach d xota.xrs1n xota.xrs2n xota.xpd5 xota.xpd6 xota.xpd7 xota.xpd8 xota.xpd9 xota.xpd10 xota.xpd11 xota.xpd12 xota.xpd13 xota.xpd14 xota.xcmis xota.xdcmi
+    let switch = switch + "onoise_total.m.$d[1].$nfet"^2
+  end
+
+  * A device missing from every group, or named twice, shows up here.
+  let amp = stage1 + stage2 + stage3 + switch
+  let closure = (amp + sampler + bias)/total2
+  echo "group_closure = $&closure"
+  if total2 <= 0 | abs(closure-1) > 0.01
+    echo "ERROR: shares do not add up to onoise_total"
+    quit 1
+  end
+
+  let stage1_uv = 1e6*sqrt(stage1)
+  let stage2_uv = 1e6*sqrt(stage2)
+  let stage3_uv = 1e6*sqrt(stage3)
+  let switch_uv = 1e6*sqrt(switch)
+  echo "stage1_uv = $&stage1_uv"
+  echo "stage2_uv = $&stage2_uv"
+  echo "stage3_uv = $&stage3_uv"
+  echo "switch_uv = $&switch_uv"
+else
+  echo "note: the stage shares are not available on the extracted amplifier; amp_uv is what the sampler and the bias leave of onoise_total"
+  let amp = total2 - sampler - bias
+end
+
+if total2 <= 0 | amp <= 0 | sampler <= 0 | bias <= 0
+  echo "ERROR: a noise share is not positive"
+  quit 1
+end
+let sampler_uv = 1e6*sqrt(sampler)
 let bias_uv = 1e6*sqrt(bias)
-let amp_uv = 1e6*sqrt(total2)
-echo "stage1_uv = $&stage1_uv"
-echo "stage2_uv = $&stage2_uv"
-echo "stage3_uv = $&stage3_uv"
-echo "switch_uv = $&switch_uv"
+let amp_uv = 1e6*sqrt(amp)
+let onoise_uv = 1e6*sqrt(total2)
+echo "sampler_uv = $&sampler_uv"
 echo "bias_uv = $&bias_uv"
 echo "amp_uv = $&amp_uv"
-set amp_uv = "$&amp_uv"
+echo "onoise_uv = $&onoise_uv"
+set onoise_uv = "$&onoise_uv"
 
-* FEEDBACK FACTOR AND UNIT CAPACITOR
+* FEEDBACK FACTOR AND SAMPLING CAPACITORS
 alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = 0.5
 alter @vzn[acphase] = 180
+alter @vsizeout[acmag] = 1
 ac lin 1 1e6 1e6
 let beta = -1
-let unit_pf = -1
+let sample_pf = -1
 let beta = real((v(sp)-v(sn))/(v(outp)-v(outn)))
-let unit_pf = 1e12*abs(i(vunit))/(2*pi*frequency)
+let sample_pf = 1e12*(abs(i(vsizep))+abs(i(vsizen)))/2/(2*pi*frequency)
 if beta < 0.3 | beta > 1
   echo "ERROR: feedback factor out of range"
   quit 1
 end
-if unit_pf < 0.15 | unit_pf > 0.25
-  echo "ERROR: unit capacitor out of range"
+if sample_pf < 1 | sample_pf > 10
+  echo "ERROR: C1 + CD out of range"
   quit 1
 end
 
 * SAMPLED NOISE AND TOTAL
 * The total is an estimate: .noise in hold plus the kT/C that the bottom-plate switch
 * samples, because ngspice has no periodic noise analysis.
-* C1 + CD is 14 units
-let ktc_uv = 1e6*sqrt(2*boltz*$tempk/(beta*14*unit_pf*1e-12))
-let total_uv = sqrt($amp_uv^2 + ktc_uv^2)
+let ktc_uv = 1e6*sqrt(2*boltz*$tempk/(beta*sample_pf*1e-12))
+let total_uv = sqrt($onoise_uv^2 + ktc_uv^2)
 echo "temp_k = $tempk"
-echo "unit_pf = $&unit_pf"
+echo "sample_pf = $&sample_pf"
 echo "beta = $&beta"
 echo "ktc_uv = $&ktc_uv"
 echo "total_uv = $&total_uv"

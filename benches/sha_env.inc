@@ -1,6 +1,6 @@
 * SHA under test, its supplies, pads and loads
 .include spice/lifsha.spice
-xsha vdd 0 inp inn outp outn vcm clk pd lifsha
+xsha vdd 0 inp inn outp outn vcm clk pd capture lifsha
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 

@@ -14,16 +14,15 @@ vload vdl 0 pwl(0 0 {tramp} {vdd})
 vpd pd 0 pwl(0 0 {tramp} {pdon*vdd} {trel} {pdon*vdd} {trel+0.2n} 0)
 vpdb pdb 0 pwl(0 0 {tramp} {vdd-pdon*vdd} {trel} {vdd-pdon*vdd} {trel+0.2n} {vdd})
 
-xbias vdd 0 pd pdb ip1 ip2 ip3 ip4 in1 in2 bias_ok lifsha_bias
+xbias vdd 0 pd pdb ip1 ip2 ip3 in1 in2 bias_ok lifsha_bias
 
 * AMPLIFIER LOADS
 vsense ip1 d1 0
 xl1 d1 d1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ip2 ip2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3 ip3 ip3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl4 ip4 ip4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xl5 in1 in1 vdl vdl sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xl6 in2 in2 vdl vdl sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl4 in1 in1 vdl vdl sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xl5 in2 in2 vdl vdl sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cbok bias_ok 0 5f
 
 .control

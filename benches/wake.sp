@@ -18,10 +18,11 @@ foreach step 0 1 2 3
   let release = 2e-6 + $step*25e-9
   alterparam release = $&release
   reset
-  save clk outp outn
+  save clk outp outn vcm
   tran 0.5n 3600n
   let outd = v(outp)-v(outn)
-  wrdata wake$step[1].dat clk outd
+  let cmerror = (v(outp)+v(outn))/2 - v(vcm)
+  wrdata wake$step[1].dat clk outd cmerror
   destroy
 end
 .endc

@@ -129,6 +129,11 @@ schematic. Where that run is missing, the row says so and the item stands in
    * - R4
      - The outputs are shorted at the clock edge on which the next stage samples.
      - blocks
-     - To be built: a sampling phase for the next stage that falls before ph2, and the
-       output short delayed after it, checked on a switched 1 pF load.
-     - Not built: pending.
+     - lifsha_phases gives the next stage capture, which falls three gates after the
+       rising clock edge. Only the fall of ph2 is delayed, through the AND of the
+       request and its delayed copy, so ph2 rises within 5 ps of its former time. The
+       output short stays on ph1, which rises after ph2 falls. capture leads the fall
+       of ph2 by 0.73 ns and that of ph1 by 2.1 ns at ff_hot.
+     - ``phases`` at every corner (capture_lead); ``capture`` at every corner
+       (capture_error), the whole SHA into a bootstrapped switch and 1 pF cleared to
+       vcm, 0.30 mV at ff_hot.

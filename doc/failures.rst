@@ -160,3 +160,34 @@ the other delay cells of the library draw about 10 pA at ss_hot, so this is a qu
 the kit's ss model for that device size.
 
 *Fix:* clkdlybuf4s50_1 sets the delays instead. ``pd`` reads 0.9 nA at ss_hot.
+
+capture too close to the end of ph2
+-----------------------------------
+
+With one clkdlybuf4s50_1 between req and the hold gate, ``phases`` read 0.49 ns from
+the fall of capture to the fall of ph2 at ff_hot, against at least 0.5 ns.
+
+*Cause:* capture falls one gate after req, and that single cell was the only delay
+on the path to ph2. A second cell in series would also have delayed the fall of the
+request at the hold edge, where it must arrive well ahead of ph1late so that ph2
+rises as before.
+
+*Fix:* the hold gate takes the AND of req and a copy delayed by clkdlybuf4s50_1 and
+clkdlybuf4s25_1. It falls with req and rises only after both cells, so the lead is
+0.73 ns at ff_hot and ph2 rises within 5 ps of its former time at every corner.
+
+Next stage's sampling switch
+----------------------------
+
+In ``capture`` at ss_hot, a lifsha_boot sampling switch of 2 um with a 5 um bootstrap
+capacitor left the captured value 7.2 mV short of the output. At 4 um with a 7 um
+capacitor it read 0.39 mV, most of it a step at the switch's opening that grew with
+the signal.
+
+*Cause:* the small capacitor shared its charge with the gate and left too little
+drive at 1.62 V, so the 1 pF had not charged by the end of the hold. The wider switch
+injects more charge, and the part of it that follows the input does not cancel
+between the sides.
+
+*Fix:* a 2 um switch with a 10 um bootstrap capacitor, 0.24 mV at ss_hot and
+0.30 mV at ff_hot.

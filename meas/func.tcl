@@ -9,6 +9,7 @@ wave::main func {
     set skip [wave::count [lindex $argv 0] SKIP]
     set data [wave::load [wave::runFile func.dat]]
     wave::column $data ind
+    wave::column $data cmerror
 
     set holds [lrange [wave::holds $data] $skip end]
     if {[llength $holds] < 5} {
@@ -25,8 +26,12 @@ wave::main func {
     }
     set line [linearity::fit $inputs $outputs]
 
+    # COMMON MODE AT THE SAME INSTANTS
+    set cmError [wave::largest [wave::sampled $data cmerror $holds]]
+
     wave::figure gain [dict get $line gain]
     wave::figure offset_mv [expr {1000 * [dict get $line offset]}]
     wave::figure inl_lsb [dict get $line inl]
+    wave::figure cm_error_mv [expr {1000 * $cmError}]
     wave::figure holds [llength $holds]
 }

@@ -43,12 +43,19 @@ wave::main pm {
         error "usage: tclsh meas/pm.tcl"
     }
     set flags [readStability [wave::runFile stability.dat]]
-    set dm [loopMargin [wave::runFile dm.dat] [dict get $flags dm_stable]]
+    set hold [loopMargin [wave::runFile hold.dat] [dict get $flags dm_stable]]
+    set output [loopMargin [wave::runFile dm.dat] [dict get $flags dm_stable]]
     set cm [loopMargin [wave::runFile cm.dat] [dict get $flags cm_stable]]
 
-    wave::figure dm_pm_deg [dict get $dm figure]
+    # The differential margin is the worse of the two breaks
+    set dmFigure [expr {min([dict get $hold figure], [dict get $output figure])}]
+
+    wave::figure dm_pm_deg $dmFigure
+    wave::figure hold_pm_deg [dict get $hold figure]
+    wave::figure output_pm_deg [dict get $output figure]
     wave::figure cm_pm_deg [dict get $cm figure]
-    wave::figure dm_crossings [llength [dict get $dm crossings]]
+    wave::figure hold_crossings [llength [dict get $hold crossings]]
+    wave::figure output_crossings [llength [dict get $output crossings]]
     wave::figure cm_crossings [llength [dict get $cm crossings]]
-    wave::figure dm_ugf_mhz [expr {[lindex [dict get $dm crossings] 0 0] / 1e6}]
+    wave::figure hold_ugf_mhz [expr {[lindex [dict get $hold crossings] 0 0] / 1e6}]
 }

@@ -61,5 +61,5 @@ proc settling::wake {holds release} {
     set edge [lindex $after $first 0]
     return [dict create \
         time [expr {$edge + $::wave::holdDelay - $release}] \
-        holds $count first $first]
+        holds $count first $first edge $edge]
 }

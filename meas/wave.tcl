@@ -270,3 +270,21 @@ proc wave::holds {data} {
     }
     return $holds
 }
+
+# A column at each hold's sample point
+proc wave::sampled {data name holds} {
+    variable holdDelay
+    column $data $name
+    return [lmap hold $holds {at $data $name [expr {[lindex $hold 0] + $holdDelay}]}]
+}
+
+proc wave::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the largest magnitude of"
+    }
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}

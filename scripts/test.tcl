@@ -27,7 +27,12 @@ proc run {args} {
 }
 
 # BUILD
-# Nothing is compiled yet: the circuits are SPICE and the measurements Tcl.
+# Only the amplifier core's GDS is built; both configurations read it.
+banner "layout"
+if {[run tclsh scripts/layout.tcl] != 0} {
+    puts stderr "test: layout failed"
+    set status 1
+}
 
 # UNIT TESTS
 banner "unit tests"

@@ -1,9 +1,9 @@
 * lifsha
-.subckt lifsha vdd vss inp inn outp outn vcm clk pd
+.subckt lifsha vdd vss inp inn outp outn vcm clk pd capture
 
 * CLOCKING AND BIAS
-xphases vdd vss clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib lifsha_phases
-xbias vdd vss pdi pdib ibn ibnc ibref ibcmi ibp ibpc bias_ok lifsha_bias
+xphases vdd vss clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib capture lifsha_phases
+xbias vdd vss pdi pdib ibn ibnc ibcmi ibp ibpc bias_ok lifsha_bias
 
 * SAMPLER
 xbootp vdd vss inp ap ph1 ph1b pdi pdib lifsha_boot
@@ -13,13 +13,14 @@ xsampler vdd vss ap an sp sn outp outn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b pdi
 * AMPLIFIER
 * sp faces the side whose C1 flips onto outp, so it drives the inverting input
 xamp vdd vss sn sp outp outn outp outn vcm vcmi ph1 ph1b ph2 ph2b pdi pdib
-+ ibn ibnc ibref ibcmi ibp ibpc vcmfb lifsha_amp
++ ibn ibnc ibcmi ibp ibpc vcmfb lifsha_amp
 
 * WIRE LOADS
 cinp inp vss 50f
 cinn inn vss 50f
 cclk clk vss 10f
 cpd pd vss 10f
+ccapture capture vss 10f
 cvcm vcm vss 30f
 cout1 outp vss 30f
 cout2 outn vss 30f
@@ -29,7 +30,6 @@ ctop1 ap vss 15f
 ctop2 an vss 15f
 cbias1 ibn vss 20f
 cbias2 ibnc vss 20f
-cbias3 ibref vss 20f
 cbias4 ibcmi vss 20f
 cbias5 ibp vss 20f
 cbias6 ibpc vss 20f

@@ -1,4 +1,4 @@
-.subckt lifsha_bias vdd vss pd pdb ip1 ip2 ip3 ip4 in1 in2 bias_ok
+.subckt lifsha_bias vdd vss pd pdb ip1 ip2 ip3 in1 in2 bias_ok
 
 * CORE
 xm1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98            ; 10 uA at tt with xr1
@@ -11,7 +11,6 @@ xr1 vr vss vss sky130_fd_pr__res_high_po w=1 l=28.3                             
 xmp1 ip1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58             ; 1:1 with xm4
 xmp2 ip2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp3 ip3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmp4 ip4 vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn1 in1 vn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98          ; 1:1 with xm1
 xmn2 in2 vn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
@@ -50,7 +49,6 @@ cw8 bias_ok vss 3f
 cw9 ip1 vss 5f
 cw10 ip2 vss 5f
 cw11 ip3 vss 5f
-cw12 ip4 vss 5f
-cw13 in1 vss 5f
-cw14 in2 vss 5f
+cw12 in1 vss 5f
+cw13 in2 vss 5f
 .ends lifsha_bias

@@ -1,9 +1,15 @@
-.subckt lifsha_phases vdd vss clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib
+.subckt lifsha_phases vdd vss clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib capture
 
 * SAMPLE REQUEST
 * clk sits on the input next to the output, so the sampling edge sees the shorter PMOS stack
 xreqb pd clk vss vss vdd vdd reqb sky130_fd_sc_hd__nor2_2
 xreq reqb vss vss vdd vdd req sky130_fd_sc_hd__inv_1
+
+* LATE REQUEST
+* Rises a delay after req and falls with it, so that only the end of ph2 moves
+xreqdelay1 req vss vss vdd vdd reqdelay1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xreqdelay2 reqdelay1 vss vss vdd vdd reqdelay sky130_fd_sc_hd__clkdlybuf4s25_1 ; capture 0.73 ns ahead of ph2 at ff_hot
+xreqlate req reqdelay vss vss vdd vdd reqlate sky130_fd_sc_hd__and2_1
 
 * EARLY PHASE
 xearly ph2late reqb vss vss vdd vdd early sky130_fd_sc_hd__nor2_2
@@ -21,11 +27,14 @@ xph1b main vss vss vdd vdd ph1b sky130_fd_sc_hd__clkinv_16      ; 200 fF, within
 xgap1 ph1 vss vss vdd vdd ph1late sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * HOLD PHASE
-xhold req ph1late vss vss vdd vdd hold sky130_fd_sc_hd__nor2_2
+xhold reqlate ph1late vss vss vdd vdd hold sky130_fd_sc_hd__nor2_2
 xholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_8        ; drives the inv_16 gate
 xph2 holdb vss vss vdd vdd ph2 sky130_fd_sc_hd__inv_16          ; 200 fF
 xph2b hold vss vss vdd vdd ph2b sky130_fd_sc_hd__clkinv_16      ; 200 fF
 xgap2 ph2 vss vss vdd vdd ph2late sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* NEXT STAGE
+xcapture req ph2b vss vss vdd vdd capture sky130_fd_sc_hd__nor2_4
 
 * POWER-DOWN
 xpdi pd vss vss vdd vdd pdi sky130_fd_sc_hd__buf_4              ; 100 fF
@@ -52,4 +61,8 @@ cw17 ph2 vss 5f
 cw18 ph2b vss 5f
 cw19 pdi vss 5f
 cw20 pdib vss 5f
+cw21 reqdelay1 vss 2f
+cw22 reqdelay vss 2f
+cw23 reqlate vss 2f
+cw24 capture vss 5f
 .ends lifsha_phases

@@ -61,7 +61,8 @@ xflipan vdd vss outn an ph2 ph2b pd pdb lifsha_boot wsw=14 side=12
 xflipdn vdd vss outn dn ph2 ph2b pd pdb lifsha_boot wsw=14 side=12
 
 * CD CLEAR AND OUTPUT SHORT
-* Bootstrapped too, as both pass levels near 0.9 V.
+* Bootstrapped too, as both pass levels near 0.9 V. The short closes on ph1, which rises
+* after the late fall of ph2, so the next stage has already taken its sample on capture.
 xclearp vdd vss vcm dp ph1 ph1b pd pdb lifsha_boot wsw=4 side=7 $ 0.4 pF cleared in 48 ns with margin
 xclearn vdd vss vcm dn ph1 ph1b pd pdb lifsha_boot wsw=4 side=7
 xshort vdd vss outn outp ph1 ph1b pd pdb lifsha_boot wsw=4 side=7

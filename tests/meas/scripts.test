@@ -29,8 +29,14 @@ proc garble {path} {
 
 # func: two warm-up holds far off the line, then 11 steps of 0.14 V.
 # Mean x^2 is 0.196 and the ends sit at 0.49, so a bow c x^2 lifts the
-# offset by 0.196 c and leaves 0.294 c at the ends.
-proc funcRecord {folder} {
+# offset by 0.196 c and leaves 0.294 c at the ends. The common mode is 50 mV
+# off in the warm-up and at most 6 mV off after it, below vcm.
+set commonMode {0.001 -0.006 0.002 0.004 0 0.0005 0 -0.001 0 0 0.001}
+
+proc funcRecord {folder {errors {}}} {
+    if {$errors eq ""} {
+        set errors $::commonMode
+    }
     set bow [expr {1.5 / 1024 / 0.294}]
     set inputs {0.0 0.0}
     set values {0.9 -0.9}
@@ -39,7 +45,7 @@ proc funcRecord {folder} {
         lappend inputs $x
         lappend values [expr {0.714 * $x + 0.002 + $bow * $x * $x}]
     }
-    signals::staircase [file join $folder func.dat] $values $inputs
+    signals::staircase [file join $folder func.dat] $values $inputs [list 0.05 0.05 {*}$errors]
     return [expr {1000 * (0.002 + 0.196 * $bow)}]
 }
 
@@ -57,15 +63,22 @@ proc settleRecord {folder} {
     signals::settle [file join $folder settle.dat] 6e-9 -0.497 1.0 800e-9
 }
 
+# Settles at hold 14, where the common mode is 7.2 mV low and its neighbours are
+# 10 and 2 mV high
 proc wakeRecord {folder} {
     set values [lrepeat 10 0.0123]
     foreach deviation {50e-3 20e-3 5e-3 1e-3 0.4e-3 -0.3e-3 0.1e-3 0 0 0} {
         lappend values [expr {0.2 + $deviation}]
     }
-    signals::staircase [file join $folder wake.dat] $values
+    set errors [list {*}[lrepeat 10 0.03] 0.05 0.03 0.02 0.01 -0.0072 0.002 0.001 0 0 0]
+    signals::staircase [file join $folder wake.dat] $values {} $errors
 }
 
-proc pmRecord {folder} {
+# hold.dat crosses once at 10 MHz with the given margin; dm.dat crosses three
+# times, the worst at 23.077 deg
+proc pmRecord {folder {holdMargin 60}} {
+    signals::writeLoop [file join $folder hold.dat] \
+        [signals::loop {0 3 7 0 10 -3} [list 0 -90 7 [expr {$holdMargin - 180}] 10 -200]]
     set dips {0 3 7 0.5 7.5 -0.2 8 -0.2 8.3 0.3 9 -1 10 -2}
     signals::writeLoop [file join $folder dm.dat] \
         [signals::loop $dips {0 0 7 -90 7.5 -100 8 -120 8.5 -160 9 -200 10 -260}]
@@ -78,7 +91,7 @@ proc pmRecord {folder} {
 
 # KNOWN ANSWERS
 
-test func-1 {gain, offset and INL of the staircase after warm-up} -body {
+test func-1 {gain, offset, INL and common mode of the staircase after warm-up} -body {
     set folder [signals::folder]
     set offset [funcRecord $folder]
     lassign [signals::run $folder func 2] code out err
@@ -86,15 +99,36 @@ test func-1 {gain, offset and INL of the staircase after warm-up} -body {
     list $code [dict keys $figures] \
         [within [dict get $figures gain] 0.714 1e-5] \
         [within [dict get $figures offset_mv] $offset 1e-3] \
-        [within [dict get $figures inl_lsb] 1.5 1e-3] [dict get $figures holds]
-} -result {0 {gain offset_mv inl_lsb holds} 1 1 1 11}
+        [within [dict get $figures inl_lsb] 1.5 1e-3] \
+        [within [dict get $figures cm_error_mv] 6.0 1e-3] [dict get $figures holds]
+} -result {0 {gain offset_mv inl_lsb cm_error_mv holds} 1 1 1 1 11}
 
-test func-2 {warm-up holds left in change the line} -body {
+test func-2 {warm-up holds left in change the line and the common mode} -body {
     set folder [signals::folder]
     funcRecord $folder
     set figures [signals::figures [lindex [signals::run $folder func 0] 1]]
-    list [dict get $figures holds] [within [dict get $figures inl_lsb] 1.5 1.0]
-} -result {13 0}
+    list [dict get $figures holds] [within [dict get $figures inl_lsb] 1.5 1.0] \
+        [within [dict get $figures cm_error_mv] 50.0 1e-3]
+} -result {13 0 1}
+
+test func-cm-order {worst common mode below and above vcm, in both orders} -body {
+    set results {}
+    foreach errors [list $commonMode [lreverse $commonMode] \
+            [lmap error $commonMode {expr {-$error}}]] {
+        set folder [signals::folder]
+        funcRecord $folder $errors
+        set figures [signals::figures [lindex [signals::run $folder func 2] 1]]
+        lappend results [format %.3f [dict get $figures cm_error_mv]]
+    }
+    set results
+} -result {6.000 6.000 6.000}
+
+test func-cm-column {func with cmerror missing from func.dat} -body {
+    set folder [signals::folder]
+    funcRecord $folder
+    dropColumn [file join $folder func.dat] cmerror
+    signals::run $folder func 2
+} -match glob -result {1 {} {func: func.dat has no column 'cmerror'*}}
 
 test func-3 {fewer than 5 holds after skipping} -body {
     set folder [signals::folder]
@@ -127,22 +161,25 @@ test settle-1 {error at 40 ns, offset and step} -body {
         [within [dict get $figures offset_mv] 3.0 1e-3] [within [dict get $figures step_v] 1.0 1e-5]
 } -result {0 {error_mv offset_mv step_v} 1 1 1}
 
-test wake-1 {first settled hold after release} -body {
+test wake-1 {first settled hold after release, and its common mode} -body {
     set folder [signals::folder]
     wakeRecord $folder
     lassign [signals::run $folder wake 1e-6] code out err
     set figures [signals::figures $out]
-    list $code [within [dict get $figures wake_ns] 490.1 1e-3] [dict get $figures holds]
-} -result {0 1 10}
+    list $code [within [dict get $figures wake_ns] 490.1 1e-3] \
+        [within [dict get $figures cm_first_mv] 7.2 1e-3] [dict get $figures holds]
+} -result {0 1 1 10}
 
 # Two releases whose records settle two holds apart, in both orders: the later one
-# sets the figure
+# sets the wake-up time, and the early one the larger common-mode error. The late
+# one settles at hold 16, 6.5 mV high; holds 14 and 15 are 3 and 9 mV high.
 proc lateWakeRecord {path} {
     set values [lrepeat 10 0.0123]
     foreach deviation {50e-3 20e-3 5e-3 1e-3 0.7e-3 0.6e-3 0.4e-3 0.1e-3 0 0} {
         lappend values [expr {0.2 + $deviation}]
     }
-    signals::staircase $path $values
+    set errors [list {*}[lrepeat 10 0.03] 0.05 0.03 0.02 0.01 0.003 0.009 0.0065 0.001 0 0]
+    signals::staircase $path $values {} $errors
 }
 
 test wake-2 {latest of several release phases, in both orders} -body {
@@ -163,21 +200,39 @@ test wake-2 {latest of several release phases, in both orders} -body {
         lassign [signals::run $folder wake 1e-6 1e-6] code out err
         set figures [signals::figures $out]
         lappend results $code [format %.1f [dict get $figures wake_ns]] \
-            [format %.1f [dict get $figures wake0_ns]] [format %.1f [dict get $figures wake1_ns]]
+            [format %.1f [dict get $figures wake0_ns]] [format %.1f [dict get $figures wake1_ns]] \
+            [format %.1f [dict get $figures cm_first_mv]] \
+            [format %.1f [dict get $figures cm_first0_mv]] [format %.1f [dict get $figures cm_first1_mv]]
     }
     set results
-} -result {0 690.1 490.1 690.1 0 690.1 690.1 490.1}
+} -result {0 690.1 490.1 690.1 7.2 7.2 6.5 0 690.1 690.1 490.1 7.2 6.5 7.2}
 
-test pm-1 {worst margins, crossing counts and first crossing} -body {
+test wake-cm-column {wake with cmerror missing from wake.dat} -body {
+    set folder [signals::folder]
+    wakeRecord $folder
+    dropColumn [file join $folder wake.dat] cmerror
+    signals::run $folder wake 1e-6
+} -match glob -result {1 {} {wake: wake.dat has no column 'cmerror'*}}
+
+test pm-1 {worse break, margins, crossing counts and first crossing} -body {
     set folder [signals::folder]
     pmRecord $folder
     lassign [signals::run $folder pm] code out err
     set figures [signals::figures $out]
     list $code [dict keys $figures] \
-        [format %.3f [dict get $figures dm_pm_deg]] [format %.3f [dict get $figures cm_pm_deg]] \
-        [dict get $figures dm_crossings] [dict get $figures cm_crossings] \
-        [within [dict get $figures dm_ugf_mhz] [expr {10 ** (7 + 0.5 / 1.4) / 1e6}] 1e-3]
-} -result {0 {dm_pm_deg cm_pm_deg dm_crossings cm_crossings dm_ugf_mhz} 23.077 -22.857 3 3 1}
+        [format %.3f [dict get $figures dm_pm_deg]] [format %.3f [dict get $figures hold_pm_deg]] \
+        [format %.3f [dict get $figures output_pm_deg]] [format %.3f [dict get $figures cm_pm_deg]] \
+        [dict get $figures hold_crossings] [dict get $figures output_crossings] \
+        [dict get $figures cm_crossings] [within [dict get $figures hold_ugf_mhz] 10.0 1e-6]
+} -result {0 {dm_pm_deg hold_pm_deg output_pm_deg cm_pm_deg hold_crossings output_crossings cm_crossings hold_ugf_mhz} 23.077 60.000 23.077 -22.857 1 3 3 1}
+
+test pm-2 {the input break is the worse} -body {
+    set folder [signals::folder]
+    pmRecord $folder 10
+    set figures [signals::figures [lindex [signals::run $folder pm] 1]]
+    list [format %.3f [dict get $figures dm_pm_deg]] [format %.3f [dict get $figures hold_pm_deg]] \
+        [format %.3f [dict get $figures output_pm_deg]]
+} -result {10.000 10.000 23.077}
 
 # BAD INPUT
 
@@ -246,6 +301,13 @@ test pm-stability-garbled {pm with a flag that is not 0 or 1} -body {
     close $channel
     signals::run $folder pm
 } -result {1 {} {pm: stability.dat line 2 is garbled: 'cm_stable = yes'}}
+
+test pm-hold-missing {pm with hold.dat missing} -body {
+    set folder [signals::folder]
+    pmRecord $folder
+    file delete [file join $folder hold.dat]
+    signals::run $folder pm
+} -match glob -result {1 {} {pm: hold.dat not found in *}}
 
 test pm-cm-missing {pm with cm.dat missing} -body {
     set folder [signals::folder]

@@ -68,8 +68,9 @@ set settled {50e-3 20e-3 5e-3 1e-3 0.4e-3 -0.3e-3 0.1e-3 0 0 0}
 
 test settling-wake-1 {first hold after which all are within 0.5 mV} -body {
     set result [settling::wake [wakeHolds $settled] 1e-6]
-    list [format %.3f [expr {1e9 * [dict get $result time]}]] [dict get $result holds]
-} -result {490.000 10}
+    list [format %.3f [expr {1e9 * [dict get $result time]}]] [dict get $result holds] \
+        [format %.3f [expr {1e9 * [dict get $result edge]}]]
+} -result {490.000 10 1450.000}
 
 test settling-wake-2 {late outlier moves the answer} -body {
     set late [lreplace $settled 7 7 -0.8e-3]

@@ -141,23 +141,35 @@ proc signals::ramped {values t index edge} {
     return [expr {[lindex $values $index] - 0.04 + 1e6 * ($t - $edge)}]
 }
 
-# One hold per value, 100 ns clock, ind held through each period
-proc signals::staircase {path values {inputs {}}} {
+# One hold per value, 100 ns clock, ind held through each period. A list of
+# common-mode errors adds a cmerror column that ramps through each hold as outd does.
+proc signals::staircase {path values {inputs {}} {errors {}}} {
     set period 100e-9
     set count [llength $values]
     set toggles [toggles $period $count]
     set stop [expr {$count * $period}]
-    if {$inputs eq ""} {
-        return [clocked $path $toggles $stop 0.5e-9 outd [list signals::ramped $values]]
+    set names outd
+    if {$inputs ne ""} {
+        lappend names ind
     }
-    return [clocked $path $toggles $stop 0.5e-9 {outd ind} \
-        [list signals::withInput $values $inputs $period]]
+    if {$errors ne ""} {
+        lappend names cmerror
+    }
+    return [clocked $path $toggles $stop 0.5e-9 $names \
+        [list signals::columns $values $inputs $errors $period]]
 }
 
 # ind steps 20 ns after each falling edge, so a later read gets the next step
-proc signals::withInput {values inputs period t index edge} {
-    set step [expr {min(int(($t + 30e-9) / $period), [llength $inputs] - 1)}]
-    return [list [ramped $values $t $index $edge] [lindex $inputs $step]]
+proc signals::columns {values inputs errors period t index edge} {
+    set row [list [ramped $values $t $index $edge]]
+    if {$inputs ne ""} {
+        set step [expr {min(int(($t + 30e-9) / $period), [llength $inputs] - 1)}]
+        lappend row [lindex $inputs $step]
+    }
+    if {$errors ne ""} {
+        lappend row [ramped $errors $t $index $edge]
+    }
+    return $row
 }
 
 # Long last hold: hold 2 steps to low, hold 3 (350 to 750 ns) rises from low

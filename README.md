@@ -41,6 +41,7 @@ inn -[50]-+ lifsha_boot +-an- ... mirror half   vcm ---+   |
 | vcm | input | 0.9 V reference, draws no DC current |
 | clk | input | 10 MHz, high samples, the falling edge is the hold edge |
 | pd | input | power-down, high active, asynchronous |
+| capture | output | the next stage's sampling phase, high in hold, falls at least 0.5 ns before ph2 falls and the outputs are shorted |
 
 The ready output comes with the control logic, which is not built yet.
 
