@@ -191,3 +191,100 @@ between the sides.
 
 *Fix:* a 2 um switch with a 10 um bootstrap capacitor, 0.24 mV at ss_hot and
 0.30 mV at ff_hot.
+
+Detuned local loads cost the loop gain
+--------------------------------------
+
+With the cross-coupled devices of the stage 1 and stage 2 common-mode loads cut to
+0.85 of their diodes, ``pm`` at tt read a loop gain of 60.5 dB at 1 Hz against 85.7 dB
+before, with 100 uS at o1 and 632 uS at o2 (schematic).
+
+*Cause:* the differential conductance of such a load is 0.15 of the diode's gm. At
+stage 2 the diodes must carry a gm of twice gm2 to hold the common-mode gain under
+0.5, so the stage's differential gain fell to about 4.
+
+*Fix:* each local load senses the common mode through a pair of res_high_po
+resistors (60 kohm on o1, 20 kohm on o2) whose centre drives the load devices. The
+differential conductance is then 1/R plus the output conductances, positive whatever
+the device mismatch, and the loop gain is 70 dB at tt on the extracted amplifier.
+
+Phase margin read at the inputs
+-------------------------------
+
+Broken at the amplifier inputs, ``pm`` read 48.8 deg at ff_hot on the first cut
+(schematic, no wire loads), with the unity-gain frequency at 42.7 MHz at ss_cold and
+85.5 MHz at ff_hot.
+
+*Cause:* the input pair sat in weak inversion, so gm1 followed the tail current,
+which the constant-gm bias lets fall to 0.67 of typical at ss_cold and rise to 1.55
+at ff_hot. The non-dominant poles hardly move over the corners.
+
+*Fix:* a 40/0.3 um input pair in moderate inversion, Cm1 of 15 units, Cm2 of 5 units,
+gm3 lowered to 1.5 mS and the PMOS family widened so that gmf is 5.2 mS at about the
+same current. The worse of the two breaks reads 60.97 deg at ff_hot on the extracted
+amplifier.
+
+CMFB reference off by 94 mV
+---------------------------
+
+The first replica reference, a tenth-scale copy of the output stage with its trim as
+a diode, left the trim voltage 94 mV above the one the output stage needed at tt
+(``pm``, cmfb_offset_mv, schematic).
+
+*Cause:* the tenth-scale copies of the 0.2 um NMOS were 2.2 and 0.9 um wide, where the
+narrow-channel shift of the threshold matters, and the copy of gm3's device runs in
+weak inversion, so its current was 11% low at tt and 25% low at ss_cold. The trim's
+share of the sink was the small difference of large currents, which magnified it.
+
+*Fix:* the trim carries the whole output sink, the replica is a fifth-scale copy
+drawn finger for finger with the same finger widths as the devices it copies, and
+the diode's width centres the held common mode over the corners. The extracted
+amplifier then holds the common mode within 17 mV of vcm.
+
+Refresh switches dead at ss_cold
+--------------------------------
+
+``func`` at ss_cold read a held common mode 40 mV off vcm, and the common mode took
+about 25% of its error off each clock (schematic).
+
+*Cause:* every CMFB refresh switch passes a level near 0.9 V, where a 2/4 um
+transmission gate is close to off at 1.62 V and -20 C.
+
+*Fix:* the refresh gates are 8/16 um, and the refresh capacitor is twice the sense
+capacitor, so half of an error goes each clock.
+
+Stability bench railed by mismatch
+----------------------------------
+
+With the conductance row run over 20 mismatch samples, 16 of the ``pm`` runs failed
+with a return ratio that never crossed 1.
+
+*Cause:* the summing nodes of the hold network rested at vcmi through 1e13 ohm, so
+the amplifier was open loop at DC and its offset railed the outputs before the .ac.
+
+*Fix:* a noiseless differential servo from the outputs sets the summing nodes at DC
+through the same 1e13 ohm. It is far below 1 Hz, and all 20 samples run.
+
+Settling overshoot after extraction
+-----------------------------------
+
+With Cm1 of 18 units, ``settle`` read 0.444 mV at ss_cold on the extracted amplifier
+against 0.100 mV on the schematic, the output passing its final value by 0.77 mV at
+35 ns.
+
+*Cause:* at ss_cold each side slews with 82 uA into Cm1, and the extracted wiring
+adds about 100 fF across each Cm1. The recovery from slewing overshoots and decays
+with a 5 ns time constant, so the 40 ns point sat on the overshoot.
+
+*Fix:* Cm1 of 15 units, with the PMOS family widened to keep the phase margin at
+ff_hot. ``settle`` reads 0.255 mV at ss_cold on the extracted amplifier.
+
+Active power over 4 mW
+----------------------
+
+``power`` read 4.08 mW at tt once the replica reference was added (schematic).
+
+*Cause:* the fifth-scale replica draws about 95 uA, on top of an amplifier that was
+already at 3.8 mW.
+
+*Fix:* stage 2 runs at 243 uA instead of 287 uA, with its load scaled to match.

@@ -21,29 +21,29 @@ set devices {
     xm3n    nfet  {o1n ibnc foldn}       20    0.15  4
     xm4p    pfet  {o1p ibpc xp}          40    0.15  8
     xm4n    pfet  {o1n ibpc xn}          40    0.15  8
-    xm5p    pfet  {xp c1 vdd}            36    0.2   6
-    xm5n    pfet  {xn c1 vdd}            36    0.2   6
+    xm5p    pfet  {xp c1 vdd}            36    0.2   10
+    xm5n    pfet  {xn c1 vdd}            36    0.2   10
     xr1p    res   {o1p c1}               0.35  66    12
     xr1n    res   {o1n c1}               0.35  66    12
-    xm6p    pfet  {o2p o1p vdd}          57    0.2   10
-    xm6n    pfet  {o2n o1n vdd}          57    0.2   10
-    xm7p    nfet  {o2p c2 vss}           50    0.2   12
-    xm7n    nfet  {o2n c2 vss}           50    0.2   12
+    xm6p    pfet  {o2p o1p vdd}          50.4  0.2   14
+    xm6n    pfet  {o2n o1n vdd}          50.4  0.2   14
+    xm7p    nfet  {o2p c2 vss}           44    0.2   12
+    xm7n    nfet  {o2n c2 vss}           44    0.2   12
     xr2p    res   {o2p c2}               0.35  22    4
     xr2n    res   {o2n c2}               0.35  22    4
-    xm8p    nfet  {drivep o2p vss}       17    0.2   10
-    xm8n    nfet  {driven o2n vss}       17    0.2   10
-    xm9p    pfet  {drivep o1n vdd}       120   0.2   30
-    xm9n    pfet  {driven o1p vdd}       120   0.2   30
-    xm10p   nfet  {drivep vcmfb vss}     14    0.5   2
-    xm10n   nfet  {driven vcmfb vss}     14    0.5   2
+    xm8p    nfet  {drivep o2p vss}       19    0.2   10
+    xm8n    nfet  {driven o2n vss}       19    0.2   10
+    xm9p    pfet  {drivep o1n vdd}       122.4 0.2   34
+    xm9n    pfet  {driven o1p vdd}       122.4 0.2   34
+    xm10p   nfet  {drivep vcmfb vss}     20    0.5   2
+    xm10n   nfet  {driven vcmfb vss}     20    0.5   2
     xcm2p   mim   {o1p o2p}              9.85  9.85  5
     xcm2n   mim   {o1n o2n}              9.85  9.85  5
     xcm1p   mim   {o1n outp}             9.85  9.85  15
     xcm1n   mim   {o1p outn}             9.85  9.85  15
-    xrp     pfet  {vref c1 vdd}          24    0.2   6
-    xrn     nfet  {vref c2 vss}          3.4   0.2   2
-    xrt     nfet  {vref vref vss}        3.15   0.5   1
+    xrp     pfet  {vref c1 vdd}          25.2  0.2   7
+    xrn     nfet  {vref c2 vss}          3.8   0.2   2
+    xrt     nfet  {vref vref vss}        4.7   0.5   1
     xccp    mim   {vcmfb outp}           7     7     1
     xccn    mim   {vcmfb outn}           7     7     1
     xcsp    mim   {csrp csp}             10    10    1

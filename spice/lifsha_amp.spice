@@ -39,25 +39,25 @@ xr1p o1p c1 vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kohm, stage 1 gain ab
 xr1n o1n c1 vss sky130_fd_pr__res_high_po w=0.35 l=66
 
 * STAGE 2: COMMON SOURCE
-xm6p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.2 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 243 uA, gm2 2.6 mS
-xm6n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=57 l=0.2 ad=16.53 as=16.53 pd=114.58 ps=114.58
+xm6p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.2 ad=14.62 as=14.62 pd=101.38 ps=101.38 $ 243 uA, gm2 2.6 mS
+xm6n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.2 ad=14.62 as=14.62 pd=101.38 ps=101.38
 * Diodes to the sensed common mode keep the stage's common-mode gain near 0.6, and the
 * resistor pair alone loads the differential signal.
-xm7p o2p c2 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gm/Id about 17
-xm7n o2n c2 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm7p o2p c2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.2 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ gm/Id about 17
+xm7n o2n c2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.2 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xr2p o2p c2 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
 xr2n o2n c2 vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * STAGE 3 AND FEEDFORWARD
-xm8p drivep o2p vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.2 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm3 1.5 mS at 89 uA; less gm3 lifts the output-break margin
-xm8n driven o2n vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xm8p drivep o2p vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.2 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm3 1.5 mS at 89 uA; less gm3 lifts the output-break margin
+xm8n driven o2n vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.2 ad=5.51 as=5.51 pd=38.58 ps=38.58
 * gmf: the output PMOS is driven from the other half, so its sign matches the main path
-xm9p drivep o1n vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gmf 5.2 mS at 483 uA, 3.5 gm3 to beat the Cm2 feedthrough
-xm9n driven o1p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.2 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm9p drivep o1n vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=0.2 ad=35.5 as=35.5 pd=245.38 ps=245.38 $ gmf 5.2 mS at 483 uA, 3.5 gm3 to beat the Cm2 feedthrough
+xm9n driven o1p vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=0.2 ad=35.5 as=35.5 pd=245.38 ps=245.38
 * The CMFB trim is the whole output sink, at high Vov for low noise and with a small
 * gate, so the sense capacitors dominate vcmfb.
-xm10p drivep vcmfb vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 394 uA, gm 2.2 mS
-xm10n driven vcmfb vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm10p drivep vcmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 394 uA; the low Vov gives the common-mode loop its gain
+xm10n driven vcmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMPENSATION
 xcm2p o1p o2p sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5 $ inner Miller, 1.0 pF
@@ -70,9 +70,9 @@ xcm1n o1p outn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=15
 * The reference is a fifth-scale replica of one output stage half, with its gates on the
 * sensed common modes of stages 1 and 2, so the refresh stores the trim voltage that
 * balances this corner's output stage.
-xrp vref c1 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ xm9 / 5, finger for finger
-xrn vref c2 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.2 ad=0.99 as=0.99 pd=7.38 ps=7.38 $ xm8 / 5, finger for finger
-xrt vref vref vss vss sky130_fd_pr__nfet_01v8 w=3.15 l=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88 $ centres the held common mode over the corners, extracted
+xrp vref c1 vdd vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.2 ad=7.31 as=7.31 pd=50.98 ps=50.98 $ xm9 / 5, finger for finger
+xrn vref c2 vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.2 ad=1.1 as=1.1 pd=8.18 ps=8.18 $ xm8 / 5, finger for finger
+xrt vref vref vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.5 ad=1.36 as=1.36 pd=10.18 ps=10.18 $ centres the held common mode over the corners, extracted
 xccp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF sense, it loads the output
 xccn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp csrp csp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF refresh, twice the sense capacitor so an error halves each clock
