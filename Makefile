@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 
 all: test
 
-sim:
+sim: layout
 	$(TCLSH) scripts/sim.tcl
 
 unit:

@@ -31,11 +31,11 @@ coutp outp vss 30f
 coutn outn vss 30f
 
 * SUMMING NODES AT DC
-* They rest at vcmi through 1e13 ohm, with a differential servo from the outputs, so that
-* an amplifier with mismatch offset finds the hold state rather than a rail. The path
-* is noiseless and far below 1 Hz.
-bdcp dcp vss v = v(vcmi) + 10*(v(outp)-v(outn))
-bdcn dcn vss v = v(vcmi) - 10*(v(outp)-v(outn))
+* They rest at vcmi through 1e13 ohm. In a mismatch sample (MC_MM_SWITCH = 1) a
+* differential servo from the outputs joins them, so that an amplifier with offset
+* finds the hold state rather than a rail. The path is noiseless and far below 1 Hz.
+bdcp dcp vss v = v(vcmi) + {10*MC_MM_SWITCH}*(v(outp)-v(outn))
+bdcn dcn vss v = v(vcmi) - {10*MC_MM_SWITCH}*(v(outp)-v(outn))
 rsp sp dcp 1e13 noisy=0
 rsn sn dcn 1e13 noisy=0
 .ends lifsha_hold

@@ -42,9 +42,9 @@ schematic. Where that run is missing, the row says so and the item stands in
        with a stage 2 common-mode gain of 1 the common-mode loop has right-half-plane
        poles that the CMFB loop alone never shows.
      - blocks
-     - Split-source local common-mode loads on stages 1 and 2 (stage 2 common-mode
-       gain 0.55 at tt), gmf about 2.3 gm3, the common-mode loop broken at the output
-       stage drains so that the CMFB, Cm1 and the feedback network all count.
+     - Resistor-sensed local common-mode loads on stages 1 and 2 (see DR12), gmf
+       about 3.5 gm3, the common-mode loop broken at the output stage drains so that
+       the CMFB, Cm1 and the feedback network all count.
      - ``pm`` (cm_phase_margin at every corner, common-mode kick).
    * - DR4
      - The noise budget counted kT/C without beta and only stage 1, so the real total
@@ -52,16 +52,16 @@ schematic. Where that run is missing, the row says so and the item stands in
      - blocks
      - ``noise`` integrates the hold-state .noise of all three stages, prints each
        stage's share and adds 2kT/(beta(C1 + CD)), as an estimate. C1 + CD was raised
-       to 10 + 4 units and Cm1 to 4 pF.
-     - ``noise`` at every corner. Still 18 uV over the limit at ff_hot (pending).
+       to 10 + 4 units. Cm1 is 3.0 pF since the rework for FC3.
+     - ``noise`` at every corner. Still over the limit at ff_hot (pending, DR14).
    * - DR5
      - Clamping the CMFB control node with its capacitors attached leaves them far
        from their operating charge, and the common mode needs about 8 clocks after
        release.
      - blocks
-     - The CMFB senses through 0.1 pF and refreshes with an equal capacitor every
-       clock, so a wrong charge decays by about 40% a clock. The one-shot preset after
-       release belongs to the control logic, which is not built yet.
+     - The CMFB senses through 0.1 pF and refreshes with 0.2 pF every clock, so about
+       half of a wrong charge goes each clock. The one-shot preset after release
+       belongs to the control logic, which is not built yet.
      - ``wake`` at every corner (differential hold within 0.5 mV). The preset is
        pending with the logic.
    * - DR6
@@ -137,3 +137,87 @@ schematic. Where that run is missing, the row says so and the item stands in
      - ``phases`` at every corner (capture_lead); ``capture`` at every corner
        (capture_error), the whole SHA into a bootstrapped switch and 1 pF cleared to
        vcm, 0.30 mV at ff_hot.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms from a clean-clone CI run, with
+three scratch runs on the schematic: the amplifier's forward gain, its
+transconductance with the outputs held, and the hold loop broken at the amplifier
+inputs. FC1 to FC4 come from that reading. DR12 to DR14 come from a review of the
+changed plan by one reviewer who had no part in it. Figures in the fix column come
+from ``signoff run signoff/lifsha.toml`` on the extracted amplifier unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC1
+     - The differential phase margin was read with the loop broken at the outputs,
+       where the local loop through Cm1 also passes. Broken at the amplifier inputs the
+       first cut had 48.8 deg at ff_hot.
+     - blocks
+     - ``pm`` breaks the loop at the amplifier inputs and at the outputs, both by
+       double injection, and dm_pm_deg is the worse. The compensation was reworked
+       (FC3): the worse break reads 60.1 deg at ff_hot.
+     - ``pm`` at every corner (phase_margin), and on the drawn core alone in
+       ``signoff/lifsha_amp.toml`` (amp_phase_margin); ``tests/meas/scripts.test``
+       pm-1 and pm-2 for the worse break in both orders.
+   * - FC2
+     - The held common mode sat 28 mV low at ff_hot and 40 to 66 mV high at ss_cold,
+       because the sense capacitors faced four times their size of trim gate and the
+       reference was a diode that did not follow the output stage.
+     - blocks
+     - The trim carries the whole output sink through a small gate, the refresh
+       capacitor is twice the sense capacitor, and the reference is a fifth-scale
+       replica of an output stage half whose gates sit on the sensed common modes of
+       stages 1 and 2, drawn finger for finger. The refresh gates are 8/16 um, because
+       2/4 um gates are nearly off at mid-rail at ss_cold.
+     - ``func`` at every corner (output_cm): 12.8 mV worst.
+   * - FC3
+     - Settling at the ss corners was slew-bound with 0.2 ns left, and the unity-gain
+       frequency spread 2x over the corners, so the slow corners' settling and the fast
+       corners' margin pulled against each other.
+     - blocks
+     - The input pair runs in moderate inversion (40/0.3 um). The spread narrows only a
+       little (1.9x), because the tail current itself follows the constant-gm bias,
+       but Cm1 falls to 3.0 pF for the same bandwidth, so each side slews faster on the
+       same tail. Cm2 is 1 pF and gmf is 3.5 gm3.
+     - ``settle`` at every corner and over 20 mismatch samples: 0.103 mV worst.
+   * - FC4
+     - ``benches/hold_net.inc`` copied the sampler's sizes by hand.
+     - minor
+     - The hold network instantiates lifsha_sampler and lifsha_boot themselves, with a
+       DC source across each conducting bootstrap capacitor.
+     - ``pm`` and ``noise`` run on the cells.
+   * - DR12
+     - Local loads that cancel a diode against an equal cross-coupled device can turn
+       a stage's differential conductance negative with 1 to 2% mismatch.
+     - blocks
+     - The plan cut the cross-coupled devices to 0.85 of their diodes. That cut the loop
+       gain at tt from 85.7 to 60.5 dB on the schematic, because the stage 2 diodes
+       need a gm of twice gm2. Each local load instead senses its common mode through
+       a pair of res_high_po resistors, so the differential conductance is 1/R and
+       positive whatever the mismatch. This departs from the plan and was not put to a
+       separate reviewer.
+     - ``pm`` prints the conductances of o1 and o2 (load_conductance at every corner,
+       load_conductance_mismatch over 20 samples): 18.9 uS at least.
+   * - DR13
+     - Delaying ph2 as a whole for capture would also delay the hold edge at the ss
+       corners.
+     - blocks
+     - Only the fall of ph2 waits for a delayed copy of the request, see R4.
+     - ``phases`` (capture_lead), ``settle`` with the final phase generator.
+   * - DR14
+     - A larger C1 + CD buys almost no noise, and a larger Cm1 costs slewing at the ss
+       corners.
+     - costs margin
+     - C1 + CD stays at 10 + 4 units. The noise row stays open with its attempts in
+       ``runs/attempts.rst``.
+     - ``noise`` at every corner: 259 uV at ff_hot.

@@ -221,7 +221,7 @@ at ff_hot. The non-dominant poles hardly move over the corners.
 
 *Fix:* a 40/0.3 um input pair in moderate inversion, Cm1 of 15 units, Cm2 of 5 units,
 gm3 lowered to 1.5 mS and the PMOS family widened so that gmf is 5.2 mS at about the
-same current. The worse of the two breaks reads 60.97 deg at ff_hot on the extracted
+same current. The worse of the two breaks reads 60.1 deg at ff_hot on the extracted
 amplifier.
 
 CMFB reference off by 94 mV
@@ -238,8 +238,9 @@ share of the sink was the small difference of large currents, which magnified it
 
 *Fix:* the trim carries the whole output sink, the replica is a fifth-scale copy
 drawn finger for finger with the same finger widths as the devices it copies, and
-the diode's width centres the held common mode over the corners. The extracted
-amplifier then holds the common mode within 17 mV of vcm.
+the diode's width centres the held common mode over the corners. That left 16.9 mV
+at ff_hot on the extracted amplifier, and a trim of 20 um instead of 14 um, with more
+gain in the common-mode loop, brought it to 12.8 mV.
 
 Refresh switches dead at ss_cold
 --------------------------------
@@ -277,7 +278,7 @@ adds about 100 fF across each Cm1. The recovery from slewing overshoots and deca
 with a 5 ns time constant, so the 40 ns point sat on the overshoot.
 
 *Fix:* Cm1 of 15 units, with the PMOS family widened to keep the phase margin at
-ff_hot. ``settle`` reads 0.255 mV at ss_cold on the extracted amplifier.
+ff_hot. ``settle`` reads 0.103 mV at ss_cold on the extracted amplifier.
 
 Active power over 4 mW
 ----------------------
@@ -287,4 +288,19 @@ Active power over 4 mW
 *Cause:* the fifth-scale replica draws about 95 uA, on top of an amplifier that was
 already at 3.8 mW.
 
-*Fix:* stage 2 runs at 243 uA instead of 287 uA, with its load scaled to match.
+*Fix:* stage 2 runs at 243 uA instead of 287 uA, with its load scaled to match
+(3.89 mW on the schematic).
+
+Mirrors drawn with unequal fingers
+----------------------------------
+
+The first whole run on the extracted amplifier read 4.18 mW at tt, against 3.95 mW
+for the same sizes on the schematic.
+
+*Cause:* the output PMOS was drawn in 4 um fingers and its mirror reference, the
+stage 1 load, in 6 um fingers. In the kit's models the narrower fingers conduct more at
+the same gate voltage, so the output stage drew 541 uA a side instead of 483 uA.
+
+*Fix:* every PMOS of the mirror family (stage 1 load, stage 2, output stage and the
+CMFB replica) is drawn in 3.6 um fingers, and stage 2 was cut to 215 uA. ``power``
+reads 3.94 mW at tt on the extracted amplifier.

@@ -77,3 +77,137 @@ stays open at ff_hot only. What moves it: the folding current sinks carry a
 third of the amplifier's noise power at ff_hot and cannot take more Vov at ss_cold,
 where the first-stage output sits at 0.48 V. A first-stage common mode that follows an
 NMOS threshold instead of a PMOS one would free that headroom.
+
+The amplifier was reworked for the corners and then drawn, and these attempts follow
+it. They come from ``signoff sim`` on the extracted amplifier unless the row says
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 9
+     - resistor-sensed local loads, 40/0.3 um input pair, Cm1 3.4 pF, Cm2 1 pF,
+       replica CMFB reference (schematic)
+     - 254.4
+     - 226.4
+     - 268.7
+     - 290.0
+   * - 10
+     - drawn core, Cm1 3.0 pF, PMOS mirrors widened; its PMOS fingers were narrower
+       than the mirror reference's, so stage 3 drew 12% more than designed and the
+       whole SHA 4.18 mW (``signoff run signoff/lifsha.toml``)
+     - 217.6
+     - 199.1
+     - 230.4
+     - 247.7
+   * - 11
+     - attempt 10 with the mirrors drawn finger for finger, stage 2 cut to 215 uA for
+       power, gm3 raised for the hold-loop margin and a stronger CMFB trim; this is the
+       design as committed
+     - 225.1
+     - 204.2
+     - 239.3
+     - 259.3
+
+Attempt 10 met the row at every corner, but only with 4.18 mW at tt, over the
+locked 4.0 mW. Between attempts 10 and 11 the stronger trim adds about 5 uV at
+ff_hot and the lower stage 2 and stage 3 currents the rest. Stage 1 carries most of
+the noise. Its share falls with Cm1, which the settling at ss_cold bounds, and with
+the folding sinks' gm, which the headroom at ss_cold bounds. The row stays open.
+
+Output common mode (at most 15 mV from vcm, project row)
+--------------------------------------------------------
+
+``func``, worst held common mode after the warm-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 1
+     - tenth-scale replica of the output stage with the trim as a diode; its
+       estimate from ``pm`` (cmfb_offset_mv) was -94 mV at tt, so no transient was run
+       (schematic)
+     -
+     -
+     -
+     -
+   * - 2
+     - trim carries the whole sink, fifth-scale replica, refresh capacitor twice the
+       sense capacitor, refresh gates 8/16 um
+     - 21.2
+     - 34.9
+     - 20.1
+     - 17.7
+   * - 3
+     - replica drawn finger for finger and its diode set to centre the corners
+       (``signoff run signoff/lifsha.toml``)
+     - 7.7
+     - 16.8
+     - 15.3
+     - 16.9
+   * - 4
+     - trim widened from 14 to 20 um, so the common-mode loop has more gain in hold
+     - 4.8
+     - 12.8
+     - 10.0
+     - 2.5
+
+Attempt 4 meets the row. What is left at ss_cold is a dip on the first full-scale
+hold after the warm-up, which the loop does not remove by 40 ns.
+
+Design targets before drawing
+-----------------------------
+
+The targets were settle 0.35 mV, phase margin 60 deg (the worse break), SFDR 70 dB,
+wake-up 800 ns and active power 3.9 mW. Settling at ss_cold resisted first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - settle at ss_cold (mV)
+     - phase margin at ff_hot (deg)
+     - power at tt (mW)
+   * - 1
+     - Cm1 3.6 pF
+     - 0.444
+     - 62.1
+     -
+   * - 2
+     - Cm1 3.2 pF
+     - 0.277
+     - 59.5
+     -
+   * - 3
+     - Cm1 3.2 pF, PMOS mirrors widened for gmf
+     - 0.372
+     - 62.3
+     -
+   * - 4
+     - Cm1 3.0 pF (first whole run)
+     - 0.262
+     - 61.0
+     - 4.18
+   * - 5
+     - PMOS mirrors finger for finger, stage 2 cut, gm3 raised, stronger trim
+       (``signoff run signoff/lifsha.toml``)
+     - 0.103
+     - 60.1
+     - 3.94
+
+Active power ends 0.04 mW over its 3.9 mW target and under the locked 4.0 mW. The
+remaining current is the output stage, which sets the phase margin at ff_hot, and a
+fifth-scale CMFB replica of about 95 uA.

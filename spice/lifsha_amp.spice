@@ -39,7 +39,7 @@ xr1p o1p c1 vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kohm, stage 1 gain ab
 xr1n o1n c1 vss sky130_fd_pr__res_high_po w=0.35 l=66
 
 * STAGE 2: COMMON SOURCE
-xm6p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.2 ad=14.62 as=14.62 pd=101.38 ps=101.38 $ 243 uA, gm2 2.6 mS
+xm6p o2p o1p vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.2 ad=14.62 as=14.62 pd=101.38 ps=101.38 $ 215 uA, gm2 2.3 mS
 xm6n o2n o1n vdd vdd sky130_fd_pr__pfet_01v8 w=50.4 l=0.2 ad=14.62 as=14.62 pd=101.38 ps=101.38
 * Diodes to the sensed common mode keep the stage's common-mode gain near 0.6, and the
 * resistor pair alone loads the differential signal.
@@ -49,14 +49,14 @@ xr2p o2p c2 vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 20 kohm
 xr2n o2n c2 vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * STAGE 3 AND FEEDFORWARD
-xm8p drivep o2p vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.2 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm3 1.5 mS at 89 uA; less gm3 lifts the output-break margin
+xm8p drivep o2p vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.2 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm3 1.7 mS at 101 uA, balances the two breaks at ff_hot
 xm8n driven o2n vss vss sky130_fd_pr__nfet_01v8 w=19 l=0.2 ad=5.51 as=5.51 pd=38.58 ps=38.58
 * gmf: the output PMOS is driven from the other half, so its sign matches the main path
-xm9p drivep o1n vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=0.2 ad=35.5 as=35.5 pd=245.38 ps=245.38 $ gmf 5.2 mS at 483 uA, 3.5 gm3 to beat the Cm2 feedthrough
+xm9p drivep o1n vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=0.2 ad=35.5 as=35.5 pd=245.38 ps=245.38 $ gmf 5.3 mS at 493 uA, 3.2 gm3 to beat the Cm2 feedthrough
 xm9n driven o1p vdd vdd sky130_fd_pr__pfet_01v8 w=122.4 l=0.2 ad=35.5 as=35.5 pd=245.38 ps=245.38
 * The CMFB trim is the whole output sink, at high Vov for low noise and with a small
 * gate, so the sense capacitors dominate vcmfb.
-xm10p drivep vcmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 394 uA; the low Vov gives the common-mode loop its gain
+xm10p drivep vcmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 392 uA, gm 2.7 mS for the common-mode loop's gain
 xm10n driven vcmfb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMPENSATION

@@ -11,13 +11,19 @@ units of 0.2 pF per side), so the held value is Vin x C1/(C1 + CD) = 5/7 Vin. Th
 amplifier has three stages with reversed nested Miller compensation and one
 feedforward transconductance: the output PMOS of each half is driven from the other
 half's first-stage output, which matches its sign to the main path and cancels the
-right-half-plane zero at no extra current. Every block is hand-written SPICE on
-nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd cells.
+right-half-plane zero at no extra current. The local common-mode loads of stages 1 and
+2 sense through resistor pairs, and the switched-capacitor CMFB takes its reference from
+a fifth-scale replica of the output stage. Every block is hand-written SPICE on
+nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd cells. The
+amplifier core is drawn by a Magic Tcl script, and every row below runs on its
+extracted netlist.
+
+![The drawn amplifier core](doc/lifsha_amp_layout.png)
 
 ```
             clk   pd
              |     |
-        +----v-----v----+   ph1 ph1e ph2 (+ complements), pdi
+        +----v-----v----+   ph1 ph1e ph2 (+ complements), pdi, capture
         | lifsha_phases |----------------------------------+
         +---------------+                                  |
 inp -[50]-+ lifsha_boot +-ap-+-|C1|-+ sp                   |
@@ -47,43 +53,56 @@ The ready output comes with the control logic, which is not built yet.
 
 ## Results
 
-Figures from `signoff run signoff/lifsha.toml`, on the schematic (no layout is
-extracted yet), worst over the corners tt, ss_cold, ss_hot and ff_hot. Settling
-mismatch is over 20 fixed-seed samples at tt.
+Figures from `signoff run signoff/lifsha.toml`, worst over the corners tt, ss_cold,
+ss_hot and ff_hot, with lifsha_amp as its extracted layout (capacitance only) and the
+other blocks as their schematics. Settling mismatch and the conductance row are over
+20 fixed-seed mismatch samples at tt. The block rows at the end do not involve the
+amplifier.
 
-| row | limit | worst | where | bench |
-|---|---|---|---|---|
-| function (held gain) | 0.7071 to 0.7214 | 0.71417 | ss_hot | func |
-| settle (error at 40 ns) | at most 0.5 mV | 0.469 mV | ss_hot | settle |
-| settle_mismatch | at most 0.5 mV | 0.020 mV | tt, 20 samples | settle |
-| offset (sigma, reported only) | none | 2.76 mV | tt, 20 samples | settle |
-| phase_margin | at least 55 deg | 56.9 deg | ff_hot | pm |
-| cm_phase_margin | at least 45 deg | 129.4 deg | tt | pm |
-| bias_start | at most 500 ns | 174 ns | ss_cold | startup |
-| sfdr | at least 64 dB | 68.1 dB | ss_hot | sfdr |
-| sfdr_stretch (tt) | at least 70 dB | 84.0 dB | tt | sfdr |
-| wake_up (latest of four release phases) | at most 1000 ns | 540 ns | ss_cold | wake |
-| pd_current | at most 1 uA | 0.0097 uA | ff_hot | pd |
-| power (tt) | at most 4.0 mW | 3.82 mW | tt | power |
-| noise (estimate) | at most 250 uV | 268 uV, not met | ff_hot | noise |
-| phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | phases |
-| phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | phases |
-| boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | track |
-| flip_ron | at most 150 ohm | 132 ohm | ss_hot | track |
+| row | limit | worst | where | source | bench |
+|---|---|---|---|---|---|
+| function (held gain) | 0.7071 to 0.7214 | 0.71401 | ff_hot | extracted amplifier | func |
+| settle (error at 40 ns) | at most 0.5 mV | 0.103 mV | ss_cold | extracted amplifier | settle |
+| settle_mismatch | at most 0.5 mV | 0.090 mV | tt, 20 samples | extracted amplifier | settle |
+| offset (sigma, reported only) | none | 4.58 mV | tt, 20 samples | extracted amplifier | settle |
+| phase_margin (worse of the input and output breaks) | at least 55 deg | 60.1 deg | ff_hot | extracted amplifier | pm |
+| cm_phase_margin | at least 45 deg | 99.9 deg | ss_hot | extracted amplifier | pm |
+| bias_start | at most 500 ns | 163 ns | ss_cold | schematic | startup |
+| sfdr | at least 64 dB | 84.1 dB | tt | extracted amplifier | sfdr |
+| sfdr_stretch (tt) | at least 70 dB | 84.1 dB | tt | extracted amplifier | sfdr |
+| wake_up (latest of four release phases) | at most 1000 ns | 440 ns | ss_cold | extracted amplifier | wake |
+| pd_current | at most 1 uA | 0.016 uA | ff_hot | extracted amplifier | pd |
+| power (tt) | at most 4.0 mW | 3.94 mW | tt | extracted amplifier | power |
+| noise (estimate) | at most 250 uV | 259 uV, not met | ff_hot | extracted amplifier | noise |
+| output_cm (held common mode) | at most 15 mV | 12.8 mV | ss_cold | extracted amplifier | func |
+| load_conductance (o1 and o2) | above 0 | 18.9 uS | ss_hot | extracted amplifier | pm |
+| load_conductance_mismatch | above 0 | 22.7 uS | tt, 20 samples | extracted amplifier | pm |
+| capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.218 mV | ss_cold | extracted amplifier | capture |
+| capture_lead | at least 0.5 ns | 0.73 ns | ff_hot | schematic | phases |
+| phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | schematic | phases |
+| phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | schematic | phases |
+| boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | schematic | track |
+| flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
 
 The model, logic and flow rows have no bench yet.
+
+The drawn core is judged on its own by `signoff run signoff/lifsha_amp.toml`: zero
+DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the
+hold-loop phase margin on the extracted core, the same figure as phase_margin above
+(60.1 deg at ff_hot, at least 55). The core measures 162.7 by 310.6 um, 0.051 mm².
 
 Open rows and parts that are not built yet are listed in `signoff/pending`, which
 `make test` prints. Each block's shortest bench was also run once at the crossings of
 the ranges (fast and hot at 1.62 V, passives against transistors) with
-`crossings/lifsha_crossings.toml`, outside CI, and met every row there
-(`runs/crossings.rst`).
+`crossings/lifsha_crossings.toml`, outside CI (`runs/crossings.rst`).
 
 ## Use
 
 ```
-make sim     # func and sfdr at typical, with their figures
-make test    # unit tests, signoff run on every configuration, pending list, bench times
+make layout      # draws the amplifier core, build/gds/lifsha_amp.gds
+make sim         # func and sfdr at typical, with their figures
+make test        # layout, unit tests, signoff run on every configuration, pending list, bench times
+make layout-png  # doc/lifsha_amp_layout.png from the built GDS
 ```
 
 `.ci/run` installs the Debian packages it needs (tcl8.6, tcllib, make) and calls
@@ -95,18 +114,23 @@ make test    # unit tests, signoff run on every configuration, pending list, ben
   is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed is listed in `signoff/pending`.
 - ngspice 45, driven by `signoff`, with the kit under `$PDK_ROOT`.
+- Magic, which draws the core from `layout/lifsha_amp.tcl` with the kit's device
+  generators, and which `signoff` also uses with Netgen and KLayout for DRC, LVS and
+  extraction.
 - tclsh 8.6 with tcllib (math::fourier, tcltest) for the measurement scripts in
   `meas/` and their tests in `tests/`.
+- `$PYTHON_EXE` with the klayout module, only for `make layout-png`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, lifsha.spice on top |
+| layout/ | Magic Tcl script of the amplifier core, with its table of sizes |
 | benches/ | ngspice decks, one for each bench |
 | meas/ | Tcl measurement scripts |
 | tests/ | unit tests of the scripts, planted faults |
-| signoff/ | configuration, the copied limits, the pending list |
-| doc/ | design review and failure notes |
+| signoff/ | configurations, the copied limits, the pending list |
+| doc/ | design review, failure notes, the layout picture |
 | crossings/ | configuration of the crossing runs, outside CI |
-| runs/ | crossing results and attempts on rows that are still open |
+| runs/ | crossing results and attempts on rows and targets that resisted |
