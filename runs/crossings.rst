@@ -2,11 +2,13 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings that the specification's
-ranges allow, with ``signoff run crossings/lifsha_crossings.toml --only spec`` on the
-schematic. The corners are ff at 1.62 V and 85 C with passives low
-(ff_hot_low_supply), ss at 1.62 V and -20 C with passives low (ss_cold_passives_low),
-and ff at 1.98 V and 85 C with passives high (ff_hot_passives_high). The slow and cold
-corner itself is ss_cold, which CI runs. Every row was met, so nothing was mended.
+ranges allow, with ``signoff run crossings/lifsha_crossings.toml --only spec``, on the
+extracted amplifier core and the schematics of the other blocks. The corners are ff at
+1.62 V and 85 C with passives low (ff_hot_low_supply), ss at 1.62 V and -20 C with
+passives low (ss_cold_passives_low), and ff at 1.98 V and 85 C with passives high
+(ff_hot_passives_high). The slow and cold corner itself is ss_cold, which CI runs.
+Every row was met, so nothing was mended. The first cut's run, on the schematic, had
+also met every row.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +20,24 @@ corner itself is ss_cold, which CI runs. Every row was met, so nothing was mende
      - ff_hot_passives_high
    * - bias_start (ns)
      - at most 500
-     - 121.6
-     - 152.8
-     - 120.7
+     - 108.1
+     - 142.4
+     - 111.2
    * - phase_nonoverlap (ns)
      - at least 0.5
-     - 0.927
+     - 0.924
      - 1.484
-     - 0.674
+     - 0.675
    * - phase_advance (ns)
      - at least 0.3
      - 0.710
-     - 1.070
-     - 0.537
+     - 1.072
+     - 0.539
+   * - capture_lead (ns)
+     - at least 0.5
+     - 0.977
+     - 1.469
+     - 0.734
    * - boot_ron (ohm)
      - at most 60
      - 45.9
@@ -41,13 +48,18 @@ corner itself is ss_cold, which CI runs. Every row was met, so nothing was mende
      - 115.0
      - 119.9
      - 76.0
-   * - phase_margin (deg)
+   * - phase_margin (deg, worse break)
      - at least 55
-     - 58.4
-     - 64.4
-     - 67.8
+     - 59.9
+     - 65.9
+     - 63.3
    * - cm_phase_margin (deg)
      - at least 45
-     - 135.5
-     - 133.2
-     - 131.0
+     - 101.7
+     - 103.8
+     - 106.2
+   * - load_conductance (uS)
+     - above 0
+     - 36.7
+     - 29.3
+     - 22.3

@@ -35,7 +35,7 @@ xm4n o1n ibpc xn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6
 * is 1/R and cannot change sign with device mismatch. c1 is also the replica's gate.
 xm5p xp c1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 126 uA, sets the o1 common mode the PMOS mirrors run at
 xm5n xn c1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xr1p o1p c1 vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kohm, stage 1 gain about 35
+xr1p o1p c1 vss sky130_fd_pr__res_high_po w=0.35 l=66 $ 60 kohm, stage 1 gain about 55
 xr1n o1n c1 vss sky130_fd_pr__res_high_po w=0.35 l=66
 
 * STAGE 2: COMMON SOURCE
