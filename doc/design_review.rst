@@ -43,7 +43,7 @@ schematic. Where that run is missing, the row says so and the item stands in
        poles that the CMFB loop alone never shows.
      - blocks
      - Resistor-sensed local common-mode loads on stages 1 and 2 (see DR12), gmf
-       about 3.5 gm3, the common-mode loop broken at the output stage drains so that
+       about 3.2 gm3, the common-mode loop broken at the output stage drains so that
        the CMFB, Cm1 and the feedback network all count.
      - ``pm`` (cm_phase_margin at every corner, common-mode kick).
    * - DR4
@@ -188,7 +188,7 @@ otherwise.
      - The input pair runs in moderate inversion (40/0.3 um). The spread narrows only a
        little (1.9x), because the tail current itself follows the constant-gm bias,
        but Cm1 falls to 3.0 pF for the same bandwidth, so each side slews faster on the
-       same tail. Cm2 is 1 pF and gmf is 3.5 gm3.
+       same tail. Cm2 is 1 pF and gmf is 3.2 gm3.
      - ``settle`` at every corner and over 20 mismatch samples: 0.103 mV worst.
    * - FC4
      - ``benches/hold_net.inc`` copied the sampler's sizes by hand.
@@ -200,9 +200,9 @@ otherwise.
      - Local loads that cancel a diode against an equal cross-coupled device can turn
        a stage's differential conductance negative with 1 to 2% mismatch.
      - blocks
-     - The plan cut the cross-coupled devices to 0.85 of their diodes. That cut the loop
-       gain at tt from 85.7 to 60.5 dB on the schematic, because the stage 2 diodes
-       need a gm of twice gm2. Each local load instead senses its common mode through
+     - The plan sized the cross-coupled devices at 0.85 of their diodes. Tried on the
+       schematic, that dropped the loop gain at tt from 85.7 to 60.5 dB, because the
+       stage 2 diodes need a gm of twice gm2. Each local load instead senses its common mode through
        a pair of res_high_po resistors, so the differential conductance is 1/R and
        positive whatever the mismatch. This departs from the plan and was not put to a
        separate reviewer.

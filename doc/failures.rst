@@ -220,7 +220,7 @@ which the constant-gm bias lets fall to 0.67 of typical at ss_cold and rise to 1
 at ff_hot. The non-dominant poles hardly move over the corners.
 
 *Fix:* a 40/0.3 um input pair in moderate inversion, Cm1 of 15 units, Cm2 of 5 units,
-gm3 lowered to 1.5 mS and the PMOS family widened so that gmf is 5.2 mS at about the
+gm3 at 1.7 mS and the PMOS family widened so that gmf is 5.3 mS at about the
 same current. The worse of the two breaks reads 60.1 deg at ff_hot on the extracted
 amplifier.
 
