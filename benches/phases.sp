@@ -1,4 +1,4 @@
-lifsha_phases non-overlap, ph1e advance, sampling delay, capture lead and power-down state
+lifsha_phases non-overlap, ph1e advance, sampling delay, capture timing and power-down state
 
 * SOURCES
 vsup vdd 0 {vdd}

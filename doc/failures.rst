@@ -173,8 +173,8 @@ request at the hold edge, where it must arrive well ahead of ph1late so that ph2
 rises as before.
 
 *Fix:* the hold gate takes the AND of req and a copy delayed by clkdlybuf4s50_1 and
-clkdlybuf4s25_1. It falls with req and rises only after both cells, so the lead is
-0.73 ns at ff_hot and ph2 rises within 5 ps of its former time at every corner.
+clkdlybuf4s25_1. It falls with req and rises only after both cells, so capture now falls
+0.73 ns ahead of ph2 at ff_hot, and ph2 rises within 5 ps of its former time at every corner.
 
 Next stage's sampling switch
 ----------------------------

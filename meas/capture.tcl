@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
 
 namespace eval capture {
-    variable lead 1e-9
+    variable readAhead 1e-9
 }
 
 proc capture::level {data name} {
@@ -28,7 +28,7 @@ proc capture::next {times after} {
 # the rising edge of its clear, which must come before capture rises again. A fall
 # with no clear before the data ends is dropped: the run stops mid-track.
 proc capture::errors {data skip} {
-    variable lead
+    variable readAhead
     set file [dict get $data file]
     set times [wave::scale $data]
     wave::column $data outd
@@ -56,7 +56,7 @@ proc capture::errors {data skip} {
             error [format "%s: no clear between the fall of capture at %.4g ns and its next rise" \
                 $file [expr {$fall * 1e9}]]
         }
-        set sample [expr {$fall - $lead}]
+        set sample [expr {$fall - $readAhead}]
         if {$sample < $start} {
             error [format "%s: capture falls at %.4g ns, less than 1 ns into the data" \
                 $file [expr {$fall * 1e9}]]
