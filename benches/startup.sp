@@ -58,6 +58,12 @@ if okfinal < 0.9*vfinal
   echo "bias_ok is not high at the end of the ramp run"
   let ok = 0
 end
+* bias_ok holds lifsha_ctrl in reset, so it must stay low while the core is dead
+let early = (v(bias_ok) gt 0.5*v(vdd)) * (iout lt 0.2*ifinal) * (v(vdd) gt 0.3)
+if vecmax(early) > 0
+  echo "bias_ok went high during the ramp with the core under a fifth of its current"
+  let ok = 0
+end
 
 set ramp_v = $&ramp_ns
 set final_ramp_v = $&final_ramp
@@ -91,6 +97,11 @@ if (final_release < low_ua) | (final_release > high_ua)
 end
 if vecmax(okhigh) > 0
   echo "bias_ok went high during power-down"
+  let ok = 0
+end
+let early = (v(bias_ok) gt 0.5*vfinal) * (iout lt 0.2*ifinal)
+if vecmax(early) > 0
+  echo "bias_ok went high after release with the core under a fifth of its current"
   let ok = 0
 end
 

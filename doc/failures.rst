@@ -304,3 +304,22 @@ the same gate voltage, so the output stage drew 541 uA a side instead of 483 uA.
 *Fix:* every PMOS of the mirror family (stage 1 load, stage 2, output stage and the
 CMFB replica) is drawn in 3.6 um fingers, and stage 2 was cut to 215 uA. ``power``
 reads 3.94 mW at tt on the extracted amplifier.
+
+Bias flag high while the core is dead
+-------------------------------------
+
+With lifsha_ctrl in the wake bench, bias_ok rose within 1 ns of the pd release at
+ss_cold, fell 65 ns later and rose again at 115 ns, when the core started. In a 10 us
+supply ramp with pd low it read high for about 1 us at 0.9 to 1.1 V with no core
+current at all (``startup`` with the flag written out, at ss_cold, tt and ff_hot). The
+logic counted one hold edge in the first pulse, and could have counted to ready during
+the ramp.
+
+*Cause:* the flag was decoded from kick, the start-up leg's detector. kick is clamped
+low in power-down, so it reads "running" until its 0.5 uA pull-up recharges it, and at
+low supply the pull-up and the flag's inverter are both below threshold.
+
+*Fix:* the flag now compares a 1:1 copy of the core current with a 150 kohm
+res_high_po, gated by pd. It rises only with the core conducting, at 40 to 60% of its
+final current. ``startup`` fails if bias_ok is high while the core draws under a fifth
+of its final current, in the ramp and after release. The flag costs 10 uA at tt.

@@ -27,24 +27,30 @@ xmnc vn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmkc kick pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * READY FLAG
-* Every pfet here is at least 0.35 um long to keep its off current in pA at ff_hot.
-xmsp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, trips below 0.5 V
-xmsn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmap okb kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbp okb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xman okb kickb nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbn nand pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmop bias_ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmon bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A copy of the core current into a resistor, so that the flag is low whenever the
+* core is dead, at any supply. kick can't serve: it is clamped low in power-down, so
+* it reads "running" for 20 to 70 ns after release, and at 0.9 to 1.1 V of a supply
+* ramp with the core still dead.
+xmfs sense vp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; 1:1 with xm4
+xrs sense vss vss sky130_fd_pr__res_high_po w=0.35 l=155                                          ; 150 kohm, trips near half the core current
+xmsp senseb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pd gates the flag, because a fast power-up with pd high leaves vp behind the supply
+* and the copy conducts for a few ns
+xmop1 oknor senseb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmop2 bias_ok pd oknor vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmon1 bias_ok senseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon2 bias_ok pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 cw1 vn vss 5f
 cw2 vp vss 8f
 cw3 vr vss 3f
 cw4 kick vss 2f
-cw5 kickb vss 1f
-cw6 okb vss 1f
-cw7 nand vss 1f
+cw5 sense vss 3f
+cw6 senseb vss 1f
+cw7 oknor vss 1f
 cw8 bias_ok vss 3f
 cw9 ip1 vss 5f
 cw10 ip2 vss 5f
