@@ -2,11 +2,11 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all sim test unit layout layout-png clean
+.PHONY: all sim test unit layout layout-png ctrl flow plots clean
 
 all: test
 
-sim: layout
+sim: layout ctrl
 	$(TCLSH) scripts/sim.tcl
 
 unit:
@@ -15,8 +15,24 @@ unit:
 layout:
 	$(TCLSH) scripts/layout.tcl
 
+ctrl:
+	$(TCLSH) scripts/ctrl_netlist.tcl
+
+flow:
+	$(TCLSH) flow/run.tcl
+
 layout-png: layout
 	$(TCLSH) scripts/layout_png.tcl
+
+# The datasheet's curves from the last signoff run; the corners are the worst ones
+# that the datasheet names
+SPEC_DIR ?= build/signoff/lifsha/spec
+SETTLE_CORNER ?= ss_cold
+SFDR_CORNER ?= ss_cold
+WAKE_CORNER ?= ss_hot
+
+plots:
+	$(TCLSH) scripts/plots.tcl $(SPEC_DIR) $(SETTLE_CORNER) $(SFDR_CORNER) $(WAKE_CORNER)
 
 test:
 	$(TCLSH) scripts/test.tcl

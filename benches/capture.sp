@@ -1,6 +1,7 @@
 * capture: the held output sampled by a switched next stage on capture
 .include spice/lifsha.spice
-xsha vdd 0 inp inn outp outn vcm clk pd capture lifsha
+xsha vdd 0 inp inn outp outn vcm clk pd capture ready lifsha
+cready ready 0 10f $ an ADC input pin
 vdd vdd 0 {vdd}
 vvcm vcm 0 0.9
 

@@ -1,7 +1,7 @@
-* wake: clock running, full-scale dc input, pd held for 2 us and released at four phases of the clock period
+* wake: clock running, full-scale dc input, pd held for 1 us and released at four phases of the clock period
 .include benches/sha_env.inc
 
-.param release=2u
+.param release=1u
 vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
 vinp inps 0 1.25
@@ -14,15 +14,19 @@ set wr_vecnames
 
 * releases 0, 25, 50 and 75 ns after a rising clock edge; $step[1] stands for $step
 * because ngspice reads the dot after it as part of the name
+* Each run stops 1.3 us after its release, so that a hold marked at 1 us still has
+* three marked holds after it to be judged against
 foreach step 0 1 2 3
-  let release = 2e-6 + $step*25e-9
+  let release = 1e-6 + $step*25e-9
+  let stop = release + 1.3e-6
   alterparam release = $&release
   reset
-  save clk outp outn vcm
-  tran 0.5n 3600n
+  save clk outp outn vcm ready xsha.bias_ok
+  tran 0.5n $&stop
   let outd = v(outp)-v(outn)
   let cmerror = (v(outp)+v(outn))/2 - v(vcm)
-  wrdata wake$step[1].dat clk outd cmerror
+  let bias_ok = v(xsha.bias_ok)
+  wrdata wake$step[1].dat clk outd cmerror ready bias_ok
   destroy
 end
 .endc

@@ -34,6 +34,12 @@ if {[run tclsh scripts/layout.tcl] != 0} {
     set status 1
 }
 
+banner "logic netlist"
+if {[run tclsh scripts/ctrl_netlist.tcl] != 0} {
+    puts stderr "test: logic netlist failed"
+    set status 1
+}
+
 # UNIT TESTS
 banner "unit tests"
 set lastLine ""

@@ -1,9 +1,13 @@
 * lifsha
-.subckt lifsha vdd vss inp inn outp outn vcm clk pd capture
+.subckt lifsha vdd vss inp inn outp outn vcm clk pd capture ready
 
 * CLOCKING AND BIAS
 xphases vdd vss clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib capture lifsha_phases
 xbias vdd vss pdi pdib ibn ibnc ibcmi ibp ibpc bias_ok lifsha_bias
+
+* READY
+* Counts hold edges at the clk pin, so that ready moves with the hold edge the ADC sees
+xctrl vdd vss clk pd bias_ok ready lifsha_ctrl
 
 * SAMPLER
 xbootp vdd vss inp ap ph1 ph1b pdi pdib lifsha_boot
@@ -21,6 +25,7 @@ cinn inn vss 50f
 cclk clk vss 10f
 cpd pd vss 10f
 ccapture capture vss 10f
+cready ready vss 10f
 cvcm vcm vss 30f
 cout1 outp vss 30f
 cout2 outn vss 30f

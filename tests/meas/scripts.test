@@ -63,15 +63,20 @@ proc settleRecord {folder} {
     signals::settle [file join $folder settle.dat] 6e-9 -0.497 1.0 800e-9
 }
 
-# Settles at hold 14, where the common mode is 7.2 mV low and its neighbours are
-# 10 and 2 mV high
-proc wakeRecord {folder} {
+# Settles at hold 14 and ready marks hold 15 on. The common mode is 7.2 mV low at
+# hold 14 and 2 mV high at hold 15; the marked holds are at most 0.3 mV off.
+set wakeMarks [list {*}[lrepeat 15 0] 1 1 1 1 1]
+
+proc wakeRecord {folder {marks {}}} {
+    if {$marks eq ""} {
+        set marks $::wakeMarks
+    }
     set values [lrepeat 10 0.0123]
     foreach deviation {50e-3 20e-3 5e-3 1e-3 0.4e-3 -0.3e-3 0.1e-3 0 0 0} {
         lappend values [expr {0.2 + $deviation}]
     }
     set errors [list {*}[lrepeat 10 0.03] 0.05 0.03 0.02 0.01 -0.0072 0.002 0.001 0 0 0]
-    signals::staircase [file join $folder wake.dat] $values {} $errors
+    signals::staircase [file join $folder wake.dat] $values {} $errors $marks
 }
 
 # hold.dat crosses once at 10 MHz with the given margin; dm.dat crosses three
@@ -161,25 +166,52 @@ test settle-1 {error at 40 ns, offset and step} -body {
         [within [dict get $figures offset_mv] 3.0 1e-3] [within [dict get $figures step_v] 1.0 1e-5]
 } -result {0 {error_mv offset_mv step_v} 1 1 1}
 
-test wake-1 {first settled hold after release, and its common mode} -body {
+test wake-1 {first hold marked by ready, the settled one, and the common mode} -body {
     set folder [signals::folder]
     wakeRecord $folder
     lassign [signals::run $folder wake 1e-6] code out err
     set figures [signals::figures $out]
-    list $code [within [dict get $figures wake_ns] 490.1 1e-3] \
-        [within [dict get $figures cm_first_mv] 7.2 1e-3] [dict get $figures holds]
-} -result {0 1 1 10}
+    list $code [dict keys $figures] [within [dict get $figures wake_ns] 590.1 1e-3] \
+        [within [dict get $figures settled_ns] 490.1 1e-3] \
+        [within [dict get $figures cm_first_mv] 2.0 1e-3] \
+        [within [dict get $figures marked_error_mv] 0.3 1e-3]
+} -result {0 {wake_ns settled_ns cm_first_mv marked_error_mv} 1 1 1 1}
 
-# Two releases whose records settle two holds apart, in both orders: the later one
-# sets the wake-up time, and the early one the larger common-mode error. The late
-# one settles at hold 16, 6.5 mV high; holds 14 and 15 are 3 and 9 mV high.
+test wake-early-mark {ready marks a hold 1 mV off} -body {
+    set folder [signals::folder]
+    wakeRecord $folder [list {*}[lrepeat 13 0] 1 1 1 1 1 1 1]
+    signals::run $folder wake 1e-6
+} -result {1 {} {wake: ready marks the hold at 1350 ns, 1 mV from the settled value}}
+
+test wake-no-mark {ready stays low} -body {
+    set folder [signals::folder]
+    wakeRecord $folder [lrepeat 20 0]
+    signals::run $folder wake 1e-6
+} -result {1 {} {wake: ready marks no hold after release at 1000 ns}}
+
+test wake-mark-drops {ready falls with pd low} -body {
+    set folder [signals::folder]
+    wakeRecord $folder [list {*}[lrepeat 15 0] 1 1 0 1 1]
+    signals::run $folder wake 1e-6
+} -result {1 {} {wake: ready falls again at the hold at 1750 ns}}
+
+test wake-ready-column {wake with ready missing from wake.dat} -body {
+    set folder [signals::folder]
+    wakeRecord $folder
+    dropColumn [file join $folder wake.dat] ready
+    signals::run $folder wake 1e-6
+} -match glob -result {1 {} {wake: wake.dat has no column 'ready'*}}
+
+# Two releases marked two holds apart, in both orders: the later one sets the
+# wake-up time, and the early one the larger common-mode error. The late one is
+# marked from hold 17, 1 mV high; it settles at hold 16.
 proc lateWakeRecord {path} {
     set values [lrepeat 10 0.0123]
     foreach deviation {50e-3 20e-3 5e-3 1e-3 0.7e-3 0.6e-3 0.4e-3 0.1e-3 0 0} {
         lappend values [expr {0.2 + $deviation}]
     }
     set errors [list {*}[lrepeat 10 0.03] 0.05 0.03 0.02 0.01 0.003 0.009 0.0065 0.001 0 0]
-    signals::staircase $path $values {} $errors
+    signals::staircase $path $values {} $errors [list {*}[lrepeat 17 0] 1 1 1]
 }
 
 test wake-2 {latest of several release phases, in both orders} -body {
@@ -201,11 +233,12 @@ test wake-2 {latest of several release phases, in both orders} -body {
         set figures [signals::figures $out]
         lappend results $code [format %.1f [dict get $figures wake_ns]] \
             [format %.1f [dict get $figures wake0_ns]] [format %.1f [dict get $figures wake1_ns]] \
+            [format %.1f [dict get $figures settled_ns]] \
             [format %.1f [dict get $figures cm_first_mv]] \
             [format %.1f [dict get $figures cm_first0_mv]] [format %.1f [dict get $figures cm_first1_mv]]
     }
     set results
-} -result {0 690.1 490.1 690.1 7.2 7.2 6.5 0 690.1 690.1 490.1 7.2 6.5 7.2}
+} -result {0 790.1 590.1 790.1 690.1 2.0 2.0 1.0 0 790.1 790.1 590.1 690.1 2.0 1.0 2.0}
 
 test wake-cm-column {wake with cmerror missing from wake.dat} -body {
     set folder [signals::folder]

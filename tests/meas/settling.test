@@ -89,5 +89,30 @@ test settling-wake-5 {record ends before the output settles} -body {
     settling::wake [wakeHolds {5e-3 2e-3 1e-3}] 1e-6
 } -returnCodes error -match glob -result {last two holds differ*}
 
+# WAKE-UP MARKED BY READY
+
+proc marks {first count} {
+    list {*}[lrepeat $first 0] {*}[lrepeat [expr {$count - $first}] 1]
+}
+
+test settling-marked-1 {first marked hold, worst marked deviation} -body {
+    set result [settling::marked [wakeHolds $settled] [marks 15 20] 1e-6]
+    list [format %.3f [expr {1e9 * [dict get $result time]}]] [dict get $result first] \
+        [format %.3f [expr {1e3 * [dict get $result error]}]]
+} -result {590.000 5 0.300}
+
+test settling-marked-2 {marks before release don't count} -body {
+    set marked [lreplace [marks 15 20] 3 3 1]
+    dict get [settling::marked [wakeHolds $settled] $marked 1e-6] first
+} -result 5
+
+test settling-marked-3 {too few marked holds to judge} -body {
+    settling::marked [wakeHolds $settled] [marks 18 20] 1e-6
+} -returnCodes error -result {2 marked holds, need 3 to judge them against the last}
+
+test settling-marked-4 {one ready level short} -body {
+    settling::marked [wakeHolds $settled] [marks 15 19] 1e-6
+} -returnCodes error -result {19 ready levels for 20 holds}
+
 signals::cleanup
 cleanupTests

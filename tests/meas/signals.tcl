@@ -143,7 +143,9 @@ proc signals::ramped {values t index edge} {
 
 # One hold per value, 100 ns clock, ind held through each period. A list of
 # common-mode errors adds a cmerror column that ramps through each hold as outd does.
-proc signals::staircase {path values {inputs {}} {errors {}}} {
+# A list of marks (0 or 1 a hold) adds a ready column that changes at each falling
+# clock edge and keeps its level through the next track phase.
+proc signals::staircase {path values {inputs {}} {errors {}} {marks {}}} {
     set period 100e-9
     set count [llength $values]
     set toggles [toggles $period $count]
@@ -155,12 +157,16 @@ proc signals::staircase {path values {inputs {}} {errors {}}} {
     if {$errors ne ""} {
         lappend names cmerror
     }
+    if {$marks ne ""} {
+        lappend names ready
+    }
     return [clocked $path $toggles $stop 0.5e-9 $names \
-        [list signals::columns $values $inputs $errors $period]]
+        [list signals::columns $values $inputs $errors $marks $period]]
 }
 
 # ind steps 20 ns after each falling edge, so a later read gets the next step
-proc signals::columns {values inputs errors period t index edge} {
+proc signals::columns {values inputs errors marks period t index edge} {
+    variable high
     set row [list [ramped $values $t $index $edge]]
     if {$inputs ne ""} {
         set step [expr {min(int(($t + 30e-9) / $period), [llength $inputs] - 1)}]
@@ -168,6 +174,10 @@ proc signals::columns {values inputs errors period t index edge} {
     }
     if {$errors ne ""} {
         lappend row [ramped $errors $t $index $edge]
+    }
+    if {$marks ne ""} {
+        set last [expr {int(floor(($t - $period / 2) / $period))}]
+        lappend row [expr {$last < 0 ? 0.0 : $high * [lindex $marks $last]}]
     }
     return $row
 }
