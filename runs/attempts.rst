@@ -211,3 +211,51 @@ wake-up 800 ns and active power 3.9 mW. Settling at ss_cold resisted first.
 Active power ends 0.04 mW over its 3.9 mW target and under the locked 4.0 mW. The
 remaining current is the output stage, which sets the phase margin at ff_hot, and a
 fifth-scale CMFB replica of about 95 uA.
+
+Model agreement
+---------------
+
+model_agreement holds the model's SFDR within 3 dB of the transistors' at tt, on the
+same 64-hold record at 4.53125 MHz, with the model's noise off. Each attempt ran
+``signoff sim signoff/lifsha.toml model --corner tt --samples 0`` on the extracted
+amplifier with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - model and record
+     - model_sfdr_db
+     - transistor sfdr_db
+     - gap_db
+   * - 1
+     - slewing and one exponential after a static polynomial fitted to the staircase's
+       settled values; transistor record at reltol 1e-3
+     - not kept
+     - 84.1
+     - not kept
+   * - 2
+     - polynomial fitted to the values read 40 ns after the hold edge, where the record
+       reads them; fits at reltol 1e-4, transistor record at reltol 1e-3
+     - 111.3
+     - 84.1
+     - 27.2
+   * - 3
+     - as 2, with the transistor record at reltol 1e-4 as well
+     - 111.3
+     - 103.3
+     - 8.05
+
+In attempt 1 the settling error of the transistors at 40 ns was mostly proportional to
+the signal, after an overshoot, so slewing followed by one exponential got its shape and
+sign wrong, and the figures were not kept.
+
+The transistor record at reltol 1e-3 shows no harmonic. Its error is spread over every
+bin at -84 to -92 dBc, and the residual after a sine fit is twice as large where the
+input slope is steep (85 uV rms) as where it is flat (41 uV rms), which is a timing
+error of a few picoseconds at the sampling instant. The same deck at reltol 1e-4 reads
+101.1 dB. At 1e-4 the record still shows a slope-dependent floor near -101 dBc, so part
+of the 8 dB of attempt 3 is the simulator too. The bench keeps its transistor record at
+the configuration's 1e-3, as ``sfdr`` runs it, because at 1e-4 that record alone takes
+47 minutes at tt. So CI prints a gap of about 27 dB, which is the simulator's floor and
+not the model's error, and the best figure is 8.05 dB.

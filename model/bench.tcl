@@ -1,0 +1,273 @@
+set root [pwd]
+foreach library {wave spectrum fit record} {
+    source [file join $root meas $library.tcl]
+}
+
+namespace eval bench {
+    variable root $::root
+    variable sfdrHz 4.53125e6
+    variable warmup 8
+    variable holds 64
+    variable longHolds 4096
+    variable longBin 1857       ;# odd, so coprime with 4096
+    variable noiseSeed 1
+
+    # The fits read errors of 10 uV, under what reltol=1e-3 resolves. The transistor record
+    # keeps the configuration's 1e-3, as the sfdr bench runs it: at 1e-4 it costs more than
+    # twice the CPU time and still shows a floor near -101 dBc.
+    variable accurate {{.option reltol=1e-4}}
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# DECKS
+# A deck is written out whole: the title, the corner's header and netlist, then the
+# bench's lines. An include of a listed cell is dropped, since the netlist carries it
+# (extracted where the configuration says so); any other include is written in place.
+
+proc bench::cellsOf {netlist} {
+    set channel [open $netlist r]
+    set names [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $channel]]
+    close $channel
+    set cells {}
+    foreach {line name} $names {
+        lappend cells [string tolower $name]
+    }
+    return $cells
+}
+
+proc bench::expand {path cells {depth 0}} {
+    variable root
+    if {$depth > 8} {
+        error "includes nest too deep at $path"
+    }
+    set full [file join $root $path]
+    if {![file exists $full]} {
+        error "$path not found"
+    }
+    set channel [open $full r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
+            set cell [string tolower [file rootname [file tail $included]]]
+            if {[string match spice/* $included] && $cell in $cells} {
+                continue
+            }
+            lappend out "* from $included" {*}[expand $included $cells [expr {$depth + 1}]]
+        } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# A run is started and then finished, so that the long transistor record can run
+# beside the block simulations
+proc bench::start {name path {options {}}} {
+    set folder [file join [setting SIGNOFF_DIR] $name]
+    file mkdir $folder
+    set header [setting SIGNOFF_HEADER]
+    set netlist [setting SIGNOFF_NETLIST]
+    set cells [cellsOf $netlist]
+
+    set body [expand $path $cells]
+    set deck [list "* model bench: $name" ".include $header" {*}$options ".include $netlist" \
+        {*}[lrange $body 1 end] .end]
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join $deck \n]
+    close $channel
+
+    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b run.sp >run.log 2>&1}" r]
+    return [dict create name $name folder $folder pipe $pipe]
+}
+
+proc bench::finish {run} {
+    set name [dict get $run name]
+    set folder [dict get $run folder]
+    set log [file join $folder run.log]
+    set status [catch {close [dict get $run pipe]} message]
+    if {![file exists $log]} {
+        error "ngspice left no log on $name"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\b} $line]} {
+            error "ngspice reports on $name: [string trim $line]"
+        }
+    }
+    return [dict create folder $folder log $text]
+}
+
+proc bench::simulate {name path {options {}}} {
+    return [finish [start $name $path $options]]
+}
+
+# FITS FROM THE BLOCK SIMULATIONS
+
+proc bench::trackParameters {} {
+    set run [simulate track model/track.sp $bench::accurate]
+    set figures [fit::figures [dict get $run log] {ron_point rbottom_point csample_pf}]
+    set table [fit::ronTable [fit::all $figures ron_point 2]]
+    set bottoms [lmap line [fit::all $figures rbottom_point 1] {lindex $line 0}]
+    set rbottom [expr {[tcl::mathop::+ {*}$bottoms] / [llength $bottoms]}]
+    if {$rbottom <= 0} {
+        error "bottom-plate switch resistance $rbottom ohm is not positive"
+    }
+    set csample [fit::one $figures csample_pf]
+    if {$csample < 1 || $csample > 5} {
+        error "sampled capacitance $csample pF is out of range"
+    }
+    set parameters [dict create rsource_ohm 50.0 rbottom_ohm $rbottom csample_pf $csample]
+    foreach point $table {
+        lassign $point millivolts ohm
+        dict set parameters [format ron_%dmv_ohm $millivolts] $ohm
+    }
+    return $parameters
+}
+
+proc bench::stairParameters {} {
+    set run [simulate stair model/stair.sp $bench::accurate]
+    set data [wave::load [file join [dict get $run folder] stair.dat]]
+    set edges [dict get [wave::edges $data] falling]
+    if {[llength $edges] != 17} {
+        error "stair run has [llength $edges] hold edges, need 17"
+    }
+    set levels [lrange $edges 8 end]
+
+    # Held values read where the record reads them, so the polynomial holds what slewing
+    # and settling leave there for a hold that starts from the shorted output
+    set inputs {}
+    set outputs {}
+    foreach edge $levels {
+        lappend inputs [wave::at $data ind [expr {$edge - 5e-9}]]
+        lappend outputs [wave::at $data outd [expr {$edge + 40e-9}]]
+    }
+    set coefficients [fit::polynomial $inputs $outputs 5]
+    lassign $coefficients c0 c1 c2 c3 c4 c5
+    set parameters [dict create offset_mv [expr {1000 * $c0}] a1 $c1 a2_per_v $c2 \
+        a3_per_v2 $c3 a4_per_v3 $c4 a5_per_v4 $c5]
+    set worst 0.0
+    foreach x $inputs y $outputs {
+        set worst [expr {max($worst, abs($y - [fit::evaluate $coefficients $x]))}]
+    }
+    dict set parameters fit_residual_uv [expr {1e6 * $worst}]
+
+    # Slewing and settling from the two full-scale holds
+    set slews {}
+    set taus {}
+    set delays {}
+    set errors {}
+    foreach edge [list [lindex $levels 0] [lindex $levels end]] {
+        set step [fit::step $data $edge 95e-9 40e-9]
+        lappend slews [dict get $step slew]
+        lappend taus [dict get $step tau]
+        lappend delays [dict get $step delay]
+        lappend errors [expr {[dict get $step held] - [dict get $step final]}]
+    }
+    dict set parameters slew_v_per_ns [expr {[tcl::mathfunc::min {*}$slews] * 1e-9}]
+    dict set parameters settle_tau_ns [expr {[tcl::mathfunc::max {*}$taus] * 1e9}]
+    dict set parameters hold_delay_ns [expr {[tcl::mathfunc::max {*}$delays] * 1e9}]
+    dict set parameters settle_error_uv [expr {1e6 * [wave::largest $errors]}]
+    return $parameters
+}
+
+proc bench::noiseParameters {} {
+    set run [simulate noise benches/noise.sp]
+    set figures [fit::figures [dict get $run log] {ktc_uv onoise_uv}]
+    return [dict create ktc_noise_uv [fit::one $figures ktc_uv] \
+        amp_noise_uv [fit::one $figures onoise_uv]]
+}
+
+# MODEL RUNS
+
+proc bench::model {parameters name frequency count noise} {
+    variable root
+    set folder [setting SIGNOFF_DIR]
+    set params [file join $folder params.txt]
+    set channel [open $params w]
+    dict for {key value} $parameters {
+        puts $channel "$key $value"
+    }
+    close $channel
+
+    set binary [file join $folder model.vvp]
+    if {![file exists $binary]} {
+        exec iverilog -g2012 -o $binary [file join $root rtl lifsha_ctrl.sv] \
+            [file join $root model lifsha_model.sv] [file join $root model record_tb.sv]
+    }
+    set out [file join $folder $name.txt]
+    file delete $out
+    variable noiseSeed
+    if {[catch {exec vvp -n $binary +params=$params +noise=$noise +seed=$noiseSeed \
+            +frequency_hz=$frequency +holds=$count +out=$out} message]} {
+        error "model run $name failed: $message"
+    }
+    return $out
+}
+
+# TRANSISTOR RECORD
+
+proc bench::transistorSfdr {started} {
+    variable warmup
+    variable holds
+    set run [finish $started]
+    set data [wave::load [file join [dict get $run folder] sfdr.dat]]
+    set values [lmap hold [wave::holds $data] {lindex $hold 1}]
+    if {[llength $values] < $warmup + $holds} {
+        error "transistor record has [llength $values] holds, need [expr {$warmup + $holds}]"
+    }
+    return [spectrum::analyse [lrange $values $warmup [expr {$warmup + $holds - 1}]]]
+}
+
+proc bench::main {} {
+    set corner [bench::setting SIGNOFF_CORNER]
+    if {$corner eq "tt"} {
+        set record [bench::start sfdr benches/sfdr.sp]
+    }
+
+    # PARAMETERS AT THE CORNER
+    set parameters [dict merge [bench::trackParameters] [bench::stairParameters] \
+        [bench::noiseParameters]]
+    dict for {name value} $parameters {
+        wave::figure $name $value
+    }
+
+    # MODEL ON THE TRANSISTOR RECORD, noiseless as the transient is
+    set out [bench::model $parameters record $bench::sfdrHz [expr {$bench::warmup + $bench::holds}] 0]
+    set model [spectrum::analyse [record::values $out $bench::warmup $bench::holds]]
+    wave::figure model_sfdr_db [dict get $model sfdr]
+
+    if {$corner eq "tt"} {
+        set transistor [bench::transistorSfdr $record]
+        wave::figure sfdr_db [dict get $transistor sfdr]
+        wave::figure gap_db [expr {abs([dict get $model sfdr] - [dict get $transistor sfdr])}]
+    }
+
+    # LONG RECORD WITH NOISE
+    set frequency [expr {$bench::longBin * 1.0e7 / $bench::longHolds}]
+    set out [bench::model $parameters long $frequency [expr {$bench::warmup + $bench::longHolds}] 1]
+    set long [spectrum::analyse [record::values $out $bench::warmup $bench::longHolds]]
+    if {[dict get $long bin] != $bench::longBin} {
+        error "long record peaks in bin [dict get $long bin], not $bench::longBin"
+    }
+    wave::figure sndr_db [dict get $long sndr]
+    wave::figure sfdr_long_db [dict get $long sfdr]
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    wave::main model bench::main
+}
