@@ -60,10 +60,11 @@ schematic. Where that run is missing, the row says so and the item stands in
        release.
      - blocks
      - The CMFB senses through 0.1 pF and refreshes with 0.2 pF every clock, so about
-       half of a wrong charge goes each clock. The one-shot preset after release
-       belongs to the control logic, which is not built yet.
-     - ``wake`` at every corner (differential hold within 0.5 mV). The preset is
-       pending with the logic.
+       half of a wrong charge goes each clock. ready counts six hold edges from the
+       later of the release and the bias flag, and by then the output common mode is
+       within 15 mV of vcm at every corner, so no one-shot preset is built.
+     - ``wake`` at every corner (wake_up, and wake_common_mode at the first hold that
+       ready marks).
    * - DR6
      - An NMOS switch passing 0.9 V with a 1.62 V gate at ss_cold is off, so CD is
        never cleared and the gain is near 1.
@@ -83,8 +84,13 @@ schematic. Where that run is missing, the row says so and the item stands in
    * - DR8
      - With pd low through a supply ramp the flops may power up with ready high.
      - minor
-     - The bias gives a bias_ok flag from its start-up leg for the logic's reset.
-     - Not built: the logic and its reset test are pending.
+     - bias_ok from lifsha_bias holds lifsha_ctrl in reset with pd. Decoded first from
+       the start-up detector, the flag read "running" at 0.9 to 1.1 V of a ramp with
+       the core dead (``failures.rst``); it now copies the core current into a
+       resistor.
+     - ``startup`` at every corner (bias_ok against the core current, in the ramp and
+       after release); the logic bench's ramp case and the reset test (logic_bench,
+       logic_reset, on the RTL and the reset test also on the gates).
    * - DR9
      - Each side of a folded cascode slews with half the tail current, and the
        current falls to 0.63 of typical at ss_cold, so slewing alone takes 14 ns.
@@ -123,9 +129,12 @@ schematic. Where that run is missing, the row says so and the item stands in
    * - R3
      - Nothing checks that ready marks a settled sample, early or late.
      - blocks
-     - To be built with lifsha_ctrl: the wake bench runs the logic as transistors and
-       fails on any marked hold outside 0.5 mV.
-     - Not built: pending with the logic.
+     - The wake bench runs lifsha_ctrl as transistors, measures wake_ns to the first
+       hold that ready marks, and fails on any marked hold outside 0.5 mV of the
+       settled value or a ready that falls again.
+     - ``wake`` at every corner (wake_up); ``tests/meas/scripts.test`` for a mark on
+       an unsettled hold, no mark and a mark that falls; the logic bench and its
+       planted fault ``tests/faults/ready_short.patch`` for the count.
    * - R4
      - The outputs are shorted at the clock edge on which the next stage samples.
      - blocks
@@ -144,7 +153,7 @@ Review of the first cut
 The first cut was read as netlists and waveforms from a clean-clone CI run, with
 three scratch runs on the schematic: the amplifier's forward gain, its
 transconductance with the outputs held, and the hold loop broken at the amplifier
-inputs. FC1 to FC4 come from that reading. DR12 to DR14 come from a review of the
+inputs. FC1 to FC4 come from that reading. DR12 to DR16 come from a review of the
 changed plan by one reviewer who had no part in it. Figures in the fix column come
 from ``signoff run signoff/lifsha.toml`` on the extracted amplifier unless they say
 otherwise.
@@ -221,3 +230,20 @@ otherwise.
      - C1 + CD stays at 10 + 4 units. The noise row stays open with its attempts in
        ``runs/attempts.rst``.
      - ``noise`` at every corner: 259 uV at ff_hot.
+   * - DR15
+     - A static polynomial and one tracking bandwidth cannot carry a weak bootstrap,
+       whose error tau(Vin)·dVin/dt is in quadrature with the signal.
+     - costs margin
+     - The model takes an input-dependent tracking time constant from the input
+       switch's on-resistance, simulated over the input range at each corner.
+     - ``model`` at every corner (model_sfdr_long); the planted fault
+       ``tests/faults/small_boot_cap.patch`` (a third of the bootstrap capacitor)
+       must fail model_sfdr_long, and ``runs/faults.rst`` records what it does to the
+       transistor sfdr row.
+   * - DR16
+     - The model's seeded noise over a 64-sample record puts its SFDR near 73 dB,
+       against 84 dB for the noiseless transistor transient.
+     - blocks
+     - The 64-sample comparison runs the model with its noise off and says so; the
+       4096-point records keep the noise.
+     - ``model`` at tt (model_agreement).

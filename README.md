@@ -48,8 +48,12 @@ inn -[50]-+ lifsha_boot +-an- ... mirror half   vcm ---+   |
 | clk | input | 10 MHz, high samples, the falling edge is the hold edge |
 | pd | input | power-down, high active, asynchronous |
 | capture | output | the next stage's sampling phase, high in hold, falls at least 0.5 ns before ph2 falls and the outputs are shorted |
+| ready | output | high in every hold from the first settled one after a pd release; low in power-down and while the bias is not running |
 
-The ready output comes with the control logic, which is not built yet.
+ready comes from lifsha_ctrl (rtl/lifsha_ctrl.sv), which counts six hold edges from the
+later of the pd release and the bias flag, two of them in a synchroniser. It is
+synthesised to sky130_fd_sc_hd cells at build time and simulated as transistors in
+every full-SHA bench. The power-down and wake-up sequence is in `doc/datasheet.rst`.
 
 ## Results
 
@@ -100,13 +104,17 @@ the ranges (fast and hot at 1.62 V, passives against transistors) with
 
 ```
 make layout      # draws the amplifier core, build/gds/lifsha_amp.gds
+make ctrl        # synthesises lifsha_ctrl, build/spice/lifsha_ctrl.spice for the benches
 make sim         # func and sfdr at typical, with their figures
-make test        # layout, unit tests, signoff run on every configuration, pending list, bench times
+make flow        # lifsha_ctrl through the stock OpenROAD flow, with its slacks
+make test        # layout, logic netlist, unit tests, signoff run on every configuration,
+                 # pending list, bench times
 make layout-png  # doc/lifsha_amp_layout.png from the built GDS
+make plots       # the datasheet's curves from the last signoff run (needs gnuplot)
 ```
 
-`.ci/run` installs the Debian packages it needs (tcl8.6, tcllib, make) and calls
-`make test`.
+`.ci/run` installs the Debian packages it needs (tcl8.6, tcllib, make), checks that the
+machine's tools are on PATH, and calls `make test`.
 
 ## Tools
 
@@ -120,17 +128,26 @@ make layout-png  # doc/lifsha_amp_layout.png from the built GDS
 - tclsh 8.6 with tcllib (math::fourier, tcltest) for the measurement scripts in
   `meas/` and their tests in `tests/`.
 - `$PYTHON_EXE` with the klayout module, only for `make layout-png`.
+- Yosys (with its built-in read_slang) for lifsha_ctrl's netlist, Icarus Verilog 13
+  for the model and the logic benches, and the stock OpenROAD flow in `$FLOW_HOME`
+  (platform sky130hd) for `make flow`.
+- gnuplot, only for `make plots`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, lifsha.spice on top |
+| rtl/ | lifsha_ctrl, the ready logic |
+| model/ | the real-number SystemVerilog model and its fitting bench |
+| tb/ | the logic bench around the model and the reset test, in Icarus |
+| flow/ | the OpenROAD flow configuration, constraints and script for lifsha_ctrl |
+| scripts/ | make recipes, the logic netlist writer, the plot script |
 | layout/ | Magic Tcl script of the amplifier core, with its table of sizes |
 | benches/ | ngspice decks, one for each bench |
 | meas/ | Tcl measurement scripts |
 | tests/ | unit tests of the scripts, planted faults |
 | signoff/ | configurations, the copied limits, the pending list |
-| doc/ | design review, failure notes, the layout picture |
+| doc/ | datasheet, design review, failure notes, the plots and the layout picture |
 | crossings/ | configuration of the crossing runs, outside CI |
-| runs/ | crossing results and attempts on rows and targets that resisted |
+| runs/ | crossing results, attempts on rows and targets that resisted, planted faults |
