@@ -95,13 +95,14 @@ foreach d xhold.xsampler.xbpp xhold.xsampler.xbpn xhold.xsampler.xclampapn xhold
 end
 
 let bias = 0
-foreach d xbias.xm3 xbias.xm4 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xmpu xbias.xmpc xbias.xmsp xbias.xmap xbias.xmbp xbias.xmop
+foreach d xbias.xm3 xbias.xm4 xbias.xmp1 xbias.xmp2 xbias.xmp3 xbias.xmpu xbias.xmpc xbias.xmfs xbias.xmsp xbias.xmop1 xbias.xmop2
   let bias = bias + "onoise_total.m.$d[1].$pfet"^2
 end
-foreach d xbias.xm1 xbias.xm2 xbias.xmn1 xbias.xmn2 xbias.xmdet xbias.xminj xbias.xmnc xbias.xmkc xbias.xmsn xbias.xman xbias.xmbn xbias.xmon
+foreach d xbias.xm1 xbias.xm2 xbias.xmn1 xbias.xmn2 xbias.xmdet xbias.xminj xbias.xmnc xbias.xmkc xbias.xmsn xbias.xmon1 xbias.xmon2
   let bias = bias + "onoise_total.m.$d[1].$nfet"^2
 end
 let bias = bias + "onoise_total_r.xbias.xr1.rbody"^2 + "onoise_total_r.xbias.xr1.rhead"^2
+let bias = bias + "onoise_total_r.xbias.xrs.rbody"^2 + "onoise_total_r.xbias.xrs.rhead"^2
 
 * AMPLIFIER BY NAME
 * An extracted amplifier has its devices renumbered, so its stages can be named on the

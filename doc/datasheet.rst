@@ -105,3 +105,394 @@ Operating conditions
 The four corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C)
 and ff_hot (1.98 V, 85 C). Each block's shortest bench was also run at the crossings of
 these ranges outside CI (``runs/crossings.rst``).
+
+Normal operation
+----------------
+
+While clk is high the bootstrapped input switches track the pads onto C1, the summing
+nodes sit at vcmi and CD is cleared to vcm. The outputs are shorted to each other and
+the CMFB refreshes. At the falling edge of clk, ph1e opens the bottom-plate switch
+first, which sets the sampling instant, ph1 opens the input switches, and ph2 flips C1
+and CD onto the outputs. The held value is then (vinp - vinn) x 5/7 with vcm as its
+common mode. The next stage samples on the fall of capture, at least 0.5 ns before ph2
+falls and before the outputs are shorted again. The held value is specified 40 ns
+after the hold edge.
+
+Power-down and wake-up
+----------------------
+
+pd high stops the bias and the start-up leg, holds every bootstrap circuit in
+precharge, clamps the CMFB plates and the outputs, and clears ready at once. The clock
+may run or stop. The supply current is then under 1 uA (pd_current below).
+
+After pd falls the bias starts directly, with no synchroniser in its path. Its flag,
+bias_ok, rises when a copy of the core current exceeds half of its design value, 35 to
+85 ns after the release over the corners (``startup``). lifsha_ctrl counts hold edges
+from the later of the release and bias_ok. Two of them pass through a synchroniser,
+because the release is asynchronous, and ready rises less than 1 ns after the sixth,
+at the start of the hold that it marks. It stays high in every hold until the next
+power-down, so the next stage can take every capture while ready is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - event
+     - time after the pd release
+   * - bias_ok rises
+     - 35 to 85 ns
+   * - differential hold within 0.5 mV of its final value
+     - 190 to 415 ns
+   * - first hold marked by ready, read 40 ns after its edge
+     - 665 to 715 ns
+   * - output common mode at that hold
+     - within 10.3 mV of vcm
+
+An extra hold edge from a metastable synchroniser delays ready by one clock period,
+100 ns. ready never marks a hold outside 0.5 mV of the settled value (``wake`` fails
+the run if it does). The output common mode is within 15 mV of vcm at the first marked
+hold, so no one-shot CMFB preset is needed.
+
+.. image:: lifsha_wake.png
+   :alt: Wake-up with ready at the slowest corner
+
+The figure shows the latest of the four release phases at ss_hot, from the
+``wake`` run named below: the differential output in each hold, ready, and the output
+common mode against vcm.
+
+Supply ramp
+~~~~~~~~~~~
+
+bias_ok stays low while the bias core is dead, also during a supply ramp with pd low,
+so ready stays low until the bias runs. The core starts at about 1.0 to 1.25 V, and the
+count then runs, so with a ramp slower than about 1 us from that point to 1.62 V ready
+can rise before the supply is in range. Hold pd high until the supply is within
+1.62 to 1.98 V.
+
+Performance
+-----------
+
+Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
+clean-clone run of ``.ci/run`` at commit 1926b04, the worst over the corners tt,
+ss_cold, ss_hot and ff_hot unless the row names one corner.
+Source says which netlist the figure comes from: the drawn amplifier core extracted
+with its capacitances and the other blocks as schematics ("extracted amplifier"), the
+schematics alone ("schematic"), or the real-number model ("model"). lifsha_ctrl is
+simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench. In that
+run ``noise`` printed no figure, because it still named four bias devices that the new
+bias flag had replaced; its row comes from ``signoff sim signoff/lifsha.toml noise
+--corner ff_hot --samples 0`` after the fix, and the whole run was not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 12 14 10
+
+   * - row
+     - limit
+     - worst
+     - where
+     - source
+     - bench
+   * - function (held gain)
+     - 0.7071 to 0.7214
+     - 0.71401 to 0.71415
+     - ff_hot to ss_cold
+     - extracted amplifier
+     - func
+   * - settle (error at 40 ns)
+     - at most 0.5 mV
+     - 0.104 mV
+     - ss_cold
+     - extracted amplifier
+     - settle
+   * - settle_mismatch
+     - at most 0.5 mV
+     - 0.098 mV
+     - tt, 20 samples
+     - extracted amplifier
+     - settle
+   * - offset (sigma, reported only)
+     - none
+     - 4.28 mV
+     - tt, 20 samples
+     - extracted amplifier
+     - settle
+   * - phase_margin (worse of the input and output breaks)
+     - at least 55 deg
+     - 60.1 deg
+     - ff_hot
+     - extracted amplifier
+     - pm
+   * - cm_phase_margin
+     - at least 45 deg
+     - 99.9 deg
+     - ss_hot
+     - extracted amplifier
+     - pm
+   * - bias_start
+     - at most 500 ns
+     - 152 ns
+     - ss_cold
+     - schematic
+     - startup
+   * - sfdr
+     - at least 64 dB
+     - 81.8 dB
+     - ss_cold
+     - extracted amplifier
+     - sfdr
+   * - sfdr_stretch (tt)
+     - at least 70 dB
+     - 89.4 dB
+     - tt
+     - extracted amplifier
+     - sfdr
+   * - wake_up (to the first hold marked by ready, latest of four release phases)
+     - at most 1000 ns
+     - 715 ns
+     - ss_cold, ss_hot
+     - extracted amplifier
+     - wake
+   * - wake_common_mode (at that hold)
+     - at most 15 mV
+     - 10.3 mV
+     - ss_hot
+     - extracted amplifier
+     - wake
+   * - pd_current
+     - at most 1 uA
+     - 0.018 uA
+     - ff_hot
+     - extracted amplifier
+     - pd
+   * - power (tt)
+     - at most 4.0 mW
+     - 3.96 mW
+     - tt
+     - extracted amplifier
+     - power
+   * - noise (estimate)
+     - at most 250 uV
+     - 259 uV, not met (see note)
+     - ff_hot
+     - extracted amplifier
+     - noise
+   * - output_cm (held common mode)
+     - at most 15 mV
+     - 12.9 mV
+     - ss_cold
+     - extracted amplifier
+     - func
+   * - load_conductance (o1 and o2)
+     - above 0
+     - 18.9 uS
+     - ss_hot
+     - extracted amplifier
+     - pm
+   * - load_conductance_mismatch
+     - above 0
+     - 22.8 uS
+     - tt, 20 samples
+     - extracted amplifier
+     - pm
+   * - capture_error (switched 1 pF next stage)
+     - at most 0.5 mV
+     - 0.231 mV
+     - ff_hot
+     - extracted amplifier
+     - capture
+   * - capture_lead
+     - at least 0.5 ns
+     - 0.73 ns
+     - ff_hot
+     - schematic
+     - phases
+   * - phase_nonoverlap
+     - at least 0.5 ns
+     - 0.67 ns
+     - ff_hot
+     - schematic
+     - phases
+   * - phase_advance
+     - at least 0.3 ns
+     - 0.54 ns
+     - ff_hot
+     - schematic
+     - phases
+   * - boot_ron
+     - at most 60 ohm
+     - 53.5 ohm
+     - ss_hot
+     - schematic
+     - track
+   * - flip_ron
+     - at most 150 ohm
+     - 132 ohm
+     - ss_hot
+     - schematic
+     - track
+   * - model_agreement (tt)
+     - at most 3 dB
+     - 21.9 dB, not met (best 8.05 dB)
+     - tt
+     - model and extracted amplifier
+     - model
+   * - model_sndr (tt, stretch)
+     - at least 60 dB
+     - 64.0 dB
+     - tt
+     - model
+     - model
+   * - model_sfdr_long (4096 points, with noise)
+     - at least 64 dB
+     - 86.6 dB
+     - ff_hot
+     - model
+     - model
+   * - logic_bench
+     - 0 failures
+     - 0
+     - -
+     - RTL and model in Icarus
+     - logic
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - -
+     - RTL and cells in Icarus
+     - logic
+   * - flow_setup
+     - at least 0 ns
+     - 8.74 ns
+     - slow and fast
+     - routed lifsha_ctrl
+     - flow
+   * - flow_hold
+     - at least 0 ns
+     - 0.125 ns
+     - slow and fast
+     - routed lifsha_ctrl
+     - flow
+   * - flow_route
+     - 0 violations
+     - 0
+     - -
+     - routed lifsha_ctrl
+     - flow
+
+.. image:: lifsha_settle.png
+   :alt: Settling of the stretched hold at the slowest corner
+
+The settling of the stretched hold of ``settle`` at ss_cold, the worst corner, from the run named
+above, against the held value at its end. The output slews from about 5 to 18 ns after
+the hold edge, overshoots by 1.1 mV near 28 ns, and settles linearly from there, inside
+0.5 mV from about 33 ns and at 0.10 mV by 40 ns.
+
+.. image:: lifsha_spectrum.png
+   :alt: 64-point spectra of the sfdr record
+
+The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. No harmonic
+stands out. At the configuration's reltol of 1e-3 the transistor record has a floor of
+timing error at the sampling instant, -82 dBc at ss_cold and -89 dBc at tt here, which
+the same deck at reltol 1e-4 lowered to about -101 dBc at tt (``runs/attempts.rst``,
+model agreement). The sfdr figures are therefore a bound set by the simulator, not by
+the circuit.
+
+Real-number model
+-----------------
+
+``model/lifsha_model.sv`` describes the held sample in real numbers, in Icarus. Each
+sample takes vin - tau(vin)·dvin/dt at the hold edge, where tau(vin) is the input
+switch's on-resistance over the input range plus the source and bottom-plate switch,
+times the sampled capacitance. A fifth-order polynomial, fitted to the values read
+40 ns after the hold edge, gives the held value, and seeded sampled and amplifier noise
+is added. The ``model`` bench fits every parameter at each corner from short
+simulations of the blocks, then runs the model on the sfdr record with its noise off
+and on a 4096-point record with its noise on. Its parameters at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - parameter
+     - tt
+     - name in the bench
+   * - input switch on-resistance, 0.55 to 1.25 V
+     - 31.2 to 34.4 ohm
+     - ron_*mv_ohm
+   * - sampled capacitance
+     - 2.27 pF
+     - csample_pf
+   * - gain a1
+     - 0.71405
+     - a1
+   * - third-order term
+     - -2.0e-5 /V²
+     - a3_per_v2
+   * - slew rate, differential
+     - 0.063 V/ns
+     - slew_v_per_ns
+   * - settling time constant
+     - 2.14 ns
+     - settle_tau_ns
+   * - sampled noise, amplifier noise
+     - 56 uV, 218 uV rms
+     - ktc_noise_uv, amp_noise_uv
+
+These come from the ``model`` bench at tt in the run named under Performance. The fits
+run at reltol 1e-4, the bench's transistor record at the configuration's 1e-3.
+
+Logic
+-----
+
+lifsha_ctrl (``rtl/lifsha_ctrl.sv``) keeps its state in six sky130_fd_sc_hd dfrtn_1
+flip-flops on the falling clock edge, 14 cells in all after synthesis (``make ctrl``). ``make flow`` takes it through the stock OpenROAD flow for
+sky130hd at the slow and fast corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - value
+     - source
+   * - worst setup slack after routing
+     - 8.74 ns
+     - flow
+   * - worst hold slack after routing
+     - 0.125 ns
+     - flow
+   * - routing and antenna violations
+     - 0
+     - flow
+   * - failed checks of the logic bench around the model
+     - 0
+     - logic
+   * - unknown outputs after reset, RTL and gates
+     - 0
+     - logic
+
+Area
+----
+
+The drawn amplifier core measures 162.7 by 310.6 um, 0.051 mm², with its Miller and
+CMFB capacitor arrays and their dummies (``layout/lifsha_amp.tcl``). The sampler, the
+bias, the phase generator and the logic are not drawn.
+
+.. image:: lifsha_amp_layout.png
+   :alt: The drawn amplifier core
+
+Known limits
+------------
+
+- The noise estimate is 259 uV rms at ff_hot against the specification's 250 uV, with
+  stage 1 carrying most of it. The one variant that met it drew 4.18 mW, over the power
+  limit (``runs/attempts.rst``).
+- The model's SFDR on the 64-hold record is not within 3 dB of the transistors' at tt.
+  The transistor record at reltol 1e-3 has a numerical floor at 84 dB against the
+  model's 111 dB; with both at reltol 1e-4 the gap is 8.05 dB, still above the limit.
+- The planted slip of a third of the input switch's bootstrap capacitor is not caught
+  by the model's long-record row: both the model (79.8 dB) and the transistors
+  (77.3 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it
+  (``runs/faults.rst``).
+- During a slow supply ramp with pd low, ready can rise before the supply is in range.

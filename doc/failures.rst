@@ -323,3 +323,29 @@ low supply the pull-up and the flag's inverter are both below threshold.
 res_high_po, gated by pd. It rises only with the core conducting, at 40 to 60% of its
 final current. ``startup`` fails if bias_ok is high while the core draws under a fifth
 of its final current, in the ramp and after release. The flag costs 10 uA at tt.
+
+Noise bench naming removed devices
+----------------------------------
+
+The first clean-clone run after the bias flag change printed no noise figure at any
+corner: ``noise`` sums the bias devices' noise by name, and four of the names it used
+belonged to the old flag.
+
+*Cause:* the per-block sums in ``benches/noise.sp`` list devices by hand, and the flag's
+devices were renamed without them.
+
+*Fix:* the bias sums name the new flag's devices and its resistor. ``noise`` at ff_hot
+reads 259.3 uV again (``signoff sim``), with the bias contributing 1.1 uV.
+
+The model bench passed an ngspice error
+---------------------------------------
+
+In the same run the ``model`` bench read its noise from the broken noise deck and went
+on, although ngspice printed "Error: RHS ... invalid" five times.
+
+*Cause:* the bench scans ngspice's log with the pattern ``^\s*error\b``, and in Tcl's
+regular expressions ``\b`` is a backspace, not a word boundary, so the scan never hit.
+
+*Fix:* the pattern ends in ``\y``, Tcl's word boundary. The noise figures that the
+model took at that run were the right ones, because the errors lay in the per-block
+sums after the totals.

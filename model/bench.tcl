@@ -105,7 +105,7 @@ proc bench::finish {run} {
         error "ngspice failed on $name (see $log): [lindex [split $message \n] 0]"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b} $line]} {
+        if {[regexp -nocase {^\s*error\y} $line]} {
             error "ngspice reports on $name: [string trim $line]"
         }
     }
