@@ -116,7 +116,8 @@ schematic. Where that run is missing, the row says so and the item stands in
      - blocks
      - The bias starts directly from pd; only the phases follow the clock. The wake
        bench releases pd at 0, 25, 50 and 75 ns into the clock period with a
-       full-scale dc input and reports the latest (440 ns at ss_cold).
+       full-scale dc input and reports the latest: settled by 415 ns and marked by ready
+       at 715 ns, at ss_cold and ss_hot.
      - ``wake`` at every corner (wake_up); ``tests/meas/scripts.test`` wake-2 for the
        latest of several releases.
    * - R2
