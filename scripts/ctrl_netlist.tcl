@@ -22,6 +22,16 @@ foreach path [list $liberty $kitSpice rtl/lifsha_ctrl.sv scripts/ctrl_map.v] {
 set work build/ctrl
 file mkdir $work build/spice
 
+proc runYosys {script path log failure} {
+    set channel [open $path w]
+    puts $channel $script
+    close $channel
+    if {[catch {exec yosys -q -l $log -s $path 2>@1} message]} {
+        puts stderr $message
+        fail "$failure, see $log"
+    }
+}
+
 # SYNTHESIS
 # Every register becomes a falling-edge flop with a clear (dfrtn): the one that
 # clears to 1 is kept inverted, so that no set flop on an inverted clock appears.
@@ -45,14 +55,7 @@ set script [join [list \
     "tee -o $work/stat.txt stat -liberty $liberty" \
     "write_verilog -noattr -noexpr $work/lifsha_ctrl.v" \
     "write_json -selected $work/lifsha_ctrl.json"] \n]
-set channel [open $work/synth.ys w]
-puts $channel $script
-close $channel
-
-if {[catch {exec yosys -q -l $work/yosys.log -s $work/synth.ys 2>@1} message]} {
-    puts stderr $message
-    fail "yosys failed, see $work/yosys.log"
-}
+runYosys $script $work/synth.ys $work/yosys.log "yosys failed"
 
 # EQUIVALENCE
 # The cells' functions come from the Liberty file. Registers pair up by name;
@@ -76,14 +79,7 @@ set script [join [list \
     "equiv_simple -seq 5" \
     "equiv_induct -seq 5" \
     "equiv_status -assert"] \n]
-set channel [open $work/equiv.ys w]
-puts $channel $script
-close $channel
-
-if {[catch {exec yosys -q -l $work/equiv.log -s $work/equiv.ys 2>@1} message]} {
-    puts stderr $message
-    fail "the netlist does not match rtl/lifsha_ctrl.sv, see $work/equiv.log"
-}
+runYosys $script $work/equiv.ys $work/equiv.log "the netlist does not match rtl/lifsha_ctrl.sv"
 
 # TRANSISTOR NETLIST
 # Constants and unmapped cells stop the conversion, so a tie cell never slips in.
