@@ -349,3 +349,21 @@ regular expressions ``\b`` is a backspace, not a word boundary, so the scan neve
 *Fix:* the pattern ends in ``\y``, Tcl's word boundary. The noise figures that the
 model took at that run were the right ones, because the errors lay in the per-block
 sums after the totals.
+
+The sfdr record read the simulator's step at the sampling edge
+--------------------------------------------------------------
+
+``sfdr`` read 89.4 dB at tt with no harmonic standing out: its error was spread over
+every bin near -90 dBc, and was larger where the input slope is steep.
+
+*Cause:* the time step through the falling clock edge, where ph1e opens the
+bottom-plate switches, was chosen afresh in every cycle by the truncation-error
+control, so each hold was sampled through a different discretisation of the edge. At
+reltol 1e-3 that moved the sampled charge by tens of microvolts from hold to hold.
+Tightening reltol to 1e-4 (101 dB, 2.5 times the CPU time) or trtol to 1 (100 dB)
+only shrank it, and a larger maximum step made it worse (81 dB at 2 ns).
+
+*Fix:* the deck places breakpoints every 50 ps from the clock edge until ph1e is low
+at every corner, at the same places in each cycle. At reltol 1e-3 the record then
+reads 102 to 106 dB at tt, and its largest bin is the third harmonic. The run takes
+about 30% longer.

@@ -13,8 +13,8 @@ namespace eval bench {
     variable noiseSeed 1
 
     # The fits read errors of 10 uV, under what reltol=1e-3 resolves. The transistor record
-    # keeps the configuration's 1e-3, as the sfdr bench runs it: at 1e-4 it costs more than
-    # twice the CPU time and still shows a floor near -101 dBc.
+    # keeps the configuration's 1e-3, as the sfdr bench runs it: at 1e-4 it costs twice the
+    # CPU time and moves its SFDR by only 2 dB.
     variable accurate {{.option reltol=1e-4}}
 }
 

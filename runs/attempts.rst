@@ -245,6 +245,17 @@ amplifier with the other blocks as schematics.
      - 111.3
      - 103.3
      - 8.05
+   * - 4
+     - as 2, with the sfdr deck's breakpoints every 50 ps through the sampling edge
+       (``doc/failures.rst``); transistor record at reltol 1e-3
+     - 111.3
+     - 106.2
+     - 5.1
+   * - 5
+     - as 4, with the transistor record at reltol 1e-4
+     - 111.3
+     - 108.0
+     - 3.33
 
 In attempt 1 the settling error of the transistors at 40 ns was mostly proportional to
 the signal, after an overshoot, so slewing followed by one exponential got its shape and
@@ -257,5 +268,58 @@ error of a few picoseconds at the sampling instant. The same deck at reltol 1e-4
 101.1 dB. At 1e-4 the record still shows a slope-dependent floor near -101 dBc, so part
 of the 8 dB of attempt 3 is the simulator too. The bench keeps its transistor record at
 the configuration's 1e-3, as ``sfdr`` runs it, because at 1e-4 that record alone takes
-47 minutes at tt. So CI prints a gap of about 27 dB, which is the simulator's floor and
-not the model's error, and the best figure is 8.05 dB.
+47 minutes at tt. So CI printed a gap of about 22 dB, which was the simulator's floor and
+not the model's error.
+
+Attempts 4 and 5 remove that floor. Attempt 4's record comes from ``signoff sim
+signoff/lifsha.toml sfdr --corner tt`` with the breakpoints in the deck; attempt 5 is
+the same composed deck with ``.option reltol=1e-4``, run by hand with ngspice
+(40 minutes). Both records now peak at the third harmonic, so the figures compare
+the model with a mechanism of the circuit. The bench keeps its record at reltol 1e-3,
+and CI prints a gap near 5 dB; the best figure is 3.33 dB.
+
+We split the third harmonic into the part in phase with a static nonlinearity and the
+part in quadrature, which a tracking time constant gives. Figures are relative to the
+fundamental, from hand runs of the composed sfdr deck at tt with the breakpoints; the
+model ran in Icarus on the tt parameters of the clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - input
+     - in phase
+     - quadrature
+   * - transistors, reltol 1e-4
+     - 0.46875 MHz (bin 3)
+     - -2.82e-6
+     - 0.13e-6
+   * - transistors, reltol 1e-4
+     - 4.53125 MHz (bin 29)
+     - -3.03e-6
+     - 2.60e-6
+   * - model
+     - 0.46875 MHz (bin 3)
+     - -2.29e-6
+     - 0.15e-6
+   * - model
+     - 4.53125 MHz (bin 29)
+     - -2.32e-6
+     - 1.42e-6
+
+The model's static fit has converged: the stair deck at reltol 1e-5 gives -2.10e-6
+in phase, against -2.29e-6 at 1e-4 (at 1e-3 it gives -0.41e-6, which is why the fits
+run at 1e-4). Two parts of the gap remain. The transistors' static third harmonic is
+25 to 35% larger than the stair's, and their quadrature part is 1.8 times the model's.
+The model's time constant is (Rsource + Ron(Vin) + Rbottom) times the sampled
+capacitance, and its even part comes from the curvature of Ron alone (about
+-1.7 ps/V2). It leaves out the charge that the source supplies through its 50 ohm to
+the input node's junctions and to the switch channel, which could account for the
+missing curvature; that has not been measured. A fit of the time constant from input
+ramps through each level, in place of the on-resistance table, would measure it. That change and a stair run with
+50 ns holds, as the record has, are the next attempts.
+
+At reltol 1e-3 the third harmonic of the record still moves with the breakpoints
+(3.8e-6 to 7.7e-6 over six placements and spacings at bin 29), so a gap read from the
+CI record carries about 3 dB of the simulator's accuracy.
+
