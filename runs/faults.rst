@@ -119,12 +119,34 @@ the clean record at ss_cold was not run. Neither patched record shows a harmonic
 are 31, 9, 16 and 24 at -77 to -80 dBc, and the third harmonic (bin 23) is not
 among them. Both records sit on the floor described below.
 
+With the breakpoints that the sfdr deck now places through the sampling edge
+(``doc/failures.rst``), the same commands at ss_cold read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db clean
+     - sndr_db clean
+     - sfdr_db patched
+     - sndr_db patched
+   * - ss_cold
+     - 97.09
+     - 91.23
+     - 84.13
+     - 73.84
+
+The clean record's largest bins are the fifth and third harmonics (-97.1 and
+-101.3 dBc). The patch lowers SFDR by 13 dB, but its error is spread over many bins
+between -84 and -86 dBc, with no low-order harmonic standing out, and it stays 20 dB
+above the row's 64 dB.
+
 Conclusion
 ~~~~~~~~~~
 
 A third of the bootstrap capacitor does not bring either SFDR row near 64 dB:
 the model's long record keeps about 80 dB at the slow corners and the
-transistor record 77 dB at ss_cold. The fault entry aimed at
+transistor record 84 dB at ss_cold. The fault entry aimed at
 ``spec:model_sfdr_long`` (small_boot_cap_model) is therefore not caught, and it
 stays in the configuration as a listed miss in ``signoff/pending``. The slip is
 caught by the switch's own row, ``boot_ron``, at ss_cold, by a second entry with
@@ -156,3 +178,8 @@ harmonics, and its residual is still larger at steep slope (7.9 against
 minutes, 47 of them in the record, so the bench keeps the configuration's
 1e-3 for its transistor record, as the sfdr bench does; ``model_agreement``
 fails either way.
+
+The floor came from the time step through the sampling edge, which differed from hold
+to hold. The sfdr deck now pins its time points there, and at reltol 1e-3 the clean
+record reads 106.2 dB at tt with the third harmonic as its largest bin
+(``runs/attempts.rst``, model agreement, attempts 4 and 5).
