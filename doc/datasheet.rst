@@ -173,15 +173,12 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
-clean-clone run of ``.ci/run`` at commit 1926b04, the worst over the corners tt,
+clean-clone run of ``.ci/run`` at commit 9953719, the worst over the corners tt,
 ss_cold, ss_hot and ff_hot unless the row names one corner.
 Source says which netlist the figure comes from: the drawn amplifier core extracted
 with its capacitances and the other blocks as schematics ("extracted amplifier"), the
 schematics alone ("schematic"), or the real-number model ("model"). lifsha_ctrl is
-simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench. In that
-run ``noise`` printed no figure, because it still named four bias devices that the new
-bias flag had replaced; its row comes from ``signoff sim signoff/lifsha.toml noise
---corner ff_hot --samples 0`` after the fix, and the whole run was not repeated.
+simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
 
 .. list-table::
    :header-rows: 1
@@ -237,13 +234,13 @@ bias flag had replaced; its row comes from ``signoff sim signoff/lifsha.toml noi
      - startup
    * - sfdr
      - at least 64 dB
-     - 81.8 dB
-     - ss_cold
+     - 91.8 dB
+     - ss_hot
      - extracted amplifier
      - sfdr
    * - sfdr_stretch (tt)
      - at least 70 dB
-     - 89.4 dB
+     - 106.2 dB
      - tt
      - extracted amplifier
      - sfdr
@@ -273,7 +270,7 @@ bias flag had replaced; its row comes from ``signoff sim signoff/lifsha.toml noi
      - power
    * - noise (estimate)
      - at most 250 uV
-     - 259 uV, not met (see note)
+     - 259 uV, not met (see Known limits)
      - ff_hot
      - extracted amplifier
      - noise
@@ -333,7 +330,7 @@ bias flag had replaced; its row comes from ``signoff sim signoff/lifsha.toml noi
      - track
    * - model_agreement (tt)
      - at most 3 dB
-     - 21.9 dB, not met (best 8.05 dB)
+     - 5.13 dB, not met (best 3.33 dB)
      - tt
      - model and extracted amplifier
      - model
@@ -391,12 +388,12 @@ the hold edge, overshoots by 1.1 mV near 28 ns, and settles linearly from there,
 .. image:: lifsha_spectrum.png
    :alt: 64-point spectra of the sfdr record
 
-The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. No harmonic
-stands out. At the configuration's reltol of 1e-3 the transistor record has a floor of
-timing error at the sampling instant, -82 dBc at ss_cold and -89 dBc at tt here, which
-the same deck at reltol 1e-4 lowered to about -101 dBc at tt (``runs/attempts.rst``,
-model agreement). The sfdr figures are therefore a bound set by the simulator, not by
-the circuit.
+The 64-hold spectra of ``sfdr`` at tt and at ss_hot, the worst corner. At ss_hot the
+third harmonic stands at -91.8 dBc, almost all of it in phase with the signal, so it
+comes from the static transfer of the sampler and amplifier. At tt the largest bin is
+the third harmonic at -106.2 dBc. The deck places breakpoints through the sampling
+edge. Without them the records had a numerical floor near -90 dBc spread over every
+bin (``doc/failures.rst``).
 
 Real-number model
 -----------------
@@ -488,11 +485,12 @@ Known limits
 - The noise estimate is 259 uV rms at ff_hot against the specification's 250 uV, with
   stage 1 carrying most of it. The one variant that met it drew 4.18 mW, over the power
   limit (``runs/attempts.rst``).
-- The model's SFDR on the 64-hold record is not within 3 dB of the transistors' at tt.
-  The transistor record at reltol 1e-3 has a numerical floor at 84 dB against the
-  model's 111 dB; with both at reltol 1e-4 the gap is 8.05 dB, still above the limit.
+- The model's SFDR on the 64-hold record is not within 3 dB of the transistors' at tt:
+  111.3 dB against 106.2 dB, a gap of 5.13 dB. With the transistor record at reltol
+  1e-4 the gap is 3.33 dB. The model's third harmonic is short both in its static part
+  and in its tracking part (``runs/attempts.rst``).
 - The planted slip of a third of the input switch's bootstrap capacitor is not caught
   by the model's long-record row: both the model (79.8 dB) and the transistors
-  (77.3 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it
+  (84.1 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it
   (``runs/faults.rst``).
 - During a slow supply ramp with pd low, ready can rise before the supply is in range.
