@@ -246,5 +246,7 @@ otherwise.
        against 84 dB for the noiseless transistor transient.
      - blocks
      - The 64-sample comparison runs the model with its noise off and says so; the
-       4096-point records keep the noise.
+       4096-point records keep the noise. The 84 dB was the simulator's floor at the
+       sampling edge; with the sfdr deck's breakpoints the transient reads 106.2 dB
+       at tt, which makes the noiseless comparison matter more.
      - ``model`` at tt (model_agreement).
