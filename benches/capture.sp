@@ -43,5 +43,6 @@ let held = v(heldp)-v(heldn)
 set wr_singlescale
 set wr_vecnames
 wrdata capture.dat capture clear outd held
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

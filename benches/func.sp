@@ -26,5 +26,6 @@ let cmerror = (v(outp)+v(outn))/2 - v(vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata func.dat clk outd ind cmerror
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

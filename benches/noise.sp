@@ -227,5 +227,6 @@ echo "sample_pf = $&sample_pf"
 echo "beta = $&beta"
 echo "ktc_uv = $&ktc_uv"
 echo "total_uv = $&total_uv"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -25,5 +25,6 @@ if low_ua gt worst
   let worst = low_ua
 end
 echo "current_ua = $&worst"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

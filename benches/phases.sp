@@ -142,5 +142,6 @@ echo "next_stage_lead_ns = $&next_stage_lead_ns"
 echo "skew_ns = $&skew_ns"
 echo "edge_ns = $&edge_ns"
 echo "pd_ok = $&pd_ok"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

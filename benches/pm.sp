@@ -178,5 +178,6 @@ let cm_stable = (cmlate lt 0.25*cmearly) and (abs(cmfinal-0.9) lt 0.1)
 let cm_ratio = cmlate/cmearly
 echo "cm_stable = $&cm_stable" >> stability.dat
 echo "cm_kick_ratio = $&cm_ratio"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

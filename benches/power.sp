@@ -14,5 +14,6 @@ meas tran isupply avg vdd#branch from=200n to=1200n
 meas tran vsupply find v(vdd) at=1u
 let mw = -isupply*vsupply*1e3
 echo "power_mw = $&mw"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -18,5 +18,6 @@ let outd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat clk outd
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

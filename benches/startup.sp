@@ -128,5 +128,6 @@ echo "flag_ns = $&flag_ns"
 echo "supply_ua = $&supply_ua"
 echo "pd_na = $&pd_na"
 echo "time_ns = $&time_ns"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -169,6 +169,7 @@ echo "bottom_ron_max_ohm = $&bottomworst"
 echo "flip_ron_max_ohm = $&flipworst"
 echo "track_err_mv = $&trackmv"
 echo "pd_current_na = $&pdna"
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 
 .end

@@ -29,5 +29,6 @@ foreach step 0 1 2 3
   wrdata wake$step[1].dat clk outd cmerror ready bias_ok
   destroy
 end
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -177,6 +177,7 @@ proc flowreport::main {} {
     puts "setup_slack_ns = [worst $setup]"
     puts "hold_slack_ns = [worst $hold]"
     puts "violations = [expr {[dict get $counts drc] + [dict get $counts antenna]}]"
+    puts [exec tclsh [file join $root scripts cpu_time.tcl]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

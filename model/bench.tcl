@@ -11,10 +11,10 @@ namespace eval bench {
     variable longHolds 4096
     variable longBin 1857       ;# odd, so coprime with 4096
     variable noiseSeed 1
+    variable long 0
 
-    # The fits read errors of 10 uV, under what reltol=1e-3 resolves. The transistor record
-    # keeps the configuration's 1e-3, as the sfdr bench runs it: at 1e-4 it costs twice the
-    # CPU time and moves its SFDR by only 2 dB.
+    # The fits read errors of 10 uV and the record a third harmonic near 3 uV, under what
+    # the configuration's reltol=1e-3 resolves
     variable accurate {{.option reltol=1e-4}}
 }
 
@@ -64,7 +64,7 @@ proc bench::expand {path cells {depth 0}} {
         } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
             continue
         } else {
-            lappend out $line
+            lappend out [string map [list {$ROOT} $root] $line]
         }
     }
     return $out
@@ -110,6 +110,13 @@ proc bench::finish {run} {
         }
     }
     return [dict create folder $folder log $text]
+}
+
+proc bench::cpuSeconds {run} {
+    if {![regexp {cpu time ([0-9.]+) s \(ngspice\)} [dict get $run log] -> seconds]} {
+        error "no CPU time in the log of [dict get $run folder]"
+    }
+    return $seconds
 }
 
 proc bench::simulate {name path {options {}}} {
@@ -225,6 +232,7 @@ proc bench::transistorSfdr {started} {
     variable warmup
     variable holds
     set run [finish $started]
+    wave::figure record_cpu_s [cpuSeconds $run]
     set data [wave::load [file join [dict get $run folder] sfdr.dat]]
     set values [lmap hold [wave::holds $data] {lindex $hold 1}]
     if {[llength $values] < $warmup + $holds} {
@@ -233,10 +241,12 @@ proc bench::transistorSfdr {started} {
     return [spectrum::analyse [lrange $values $warmup [expr {$warmup + $holds - 1}]]]
 }
 
+# The model bench runs at tt, where its locked rows are, against the transistor record;
+# model_long runs at every corner and repeats only the fits and the model.
 proc bench::main {} {
-    set corner [bench::setting SIGNOFF_CORNER]
-    if {$corner eq "tt"} {
-        set record [bench::start sfdr benches/sfdr.sp]
+    variable long
+    if {!$long} {
+        set record [bench::start record model/record.sp $bench::accurate]
     }
 
     # PARAMETERS AT THE CORNER
@@ -247,11 +257,11 @@ proc bench::main {} {
     }
 
     # MODEL ON THE TRANSISTOR RECORD, noiseless as the transient is
-    set out [bench::model $parameters record $bench::sfdrHz [expr {$bench::warmup + $bench::holds}] 0]
-    set model [spectrum::analyse [record::values $out $bench::warmup $bench::holds]]
-    wave::figure model_sfdr_db [dict get $model sfdr]
-
-    if {$corner eq "tt"} {
+    if {!$long} {
+        set out [bench::model $parameters record $bench::sfdrHz \
+            [expr {$bench::warmup + $bench::holds}] 0]
+        set model [spectrum::analyse [record::values $out $bench::warmup $bench::holds]]
+        wave::figure model_sfdr_db [dict get $model sfdr]
         set transistor [bench::transistorSfdr $record]
         wave::figure sfdr_db [dict get $transistor sfdr]
         wave::figure gap_db [expr {abs([dict get $model sfdr] - [dict get $transistor sfdr])}]
@@ -260,14 +270,16 @@ proc bench::main {} {
     # LONG RECORD WITH NOISE
     set frequency [expr {$bench::longBin * 1.0e7 / $bench::longHolds}]
     set out [bench::model $parameters long $frequency [expr {$bench::warmup + $bench::longHolds}] 1]
-    set long [spectrum::analyse [record::values $out $bench::warmup $bench::longHolds]]
-    if {[dict get $long bin] != $bench::longBin} {
-        error "long record peaks in bin [dict get $long bin], not $bench::longBin"
+    set spectrum [spectrum::analyse [record::values $out $bench::warmup $bench::longHolds]]
+    if {[dict get $spectrum bin] != $bench::longBin} {
+        error "long record peaks in bin [dict get $spectrum bin], not $bench::longBin"
     }
-    wave::figure sndr_db [dict get $long sndr]
-    wave::figure sfdr_long_db [dict get $long sfdr]
+    wave::figure sndr_db [dict get $spectrum sndr]
+    wave::figure sfdr_long_db [dict get $spectrum sfdr]
+    puts [exec tclsh [file join $bench::root scripts cpu_time.tcl]]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    wave::main model bench::main
+    set bench::long [expr {[lindex $::argv 0] eq "long"}]
+    wave::main [expr {$bench::long ? "model_long" : "model"}] bench::main
 }

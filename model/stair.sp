@@ -27,5 +27,6 @@ let ind = v(inps)-v(inns)
 set wr_singlescale
 set wr_vecnames
 wrdata stair.dat clk outd ind
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

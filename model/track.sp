@@ -99,5 +99,6 @@ end
 if failed > 0
   quit 1
 end
+shell tclsh $ROOT/scripts/cpu_time.tcl
 .endc
 .end

@@ -78,4 +78,5 @@ if {$status == 0} {
         puts "$figure = $value"
     }
 }
+puts [exec tclsh [file join $root scripts cpu_time.tcl]]
 exit $status
