@@ -2,6 +2,7 @@
 # pending list and the time each bench took.
 
 set status 0
+set startedMs [clock milliseconds]
 
 proc banner {text} {
     puts "\n== $text"
@@ -76,30 +77,92 @@ if {[file exists signoff/pending]} {
 }
 
 # BENCH TIME
-# Each run is one ngspice thread in its own folder, started when run.log.cmd is
-# written and finished when its last log is written.
-banner "bench time, summed over each bench's runs (s)"
+# Every deck ends by printing its ngspice process's CPU time, and every command bench
+# its own with that of its children, as "cpu time N s". A run is a log beside which
+# signoff wrote its command line (run.log.cmd, command.log.cmd), and its wall time
+# runs from there to the last log in its folder.
+
+proc runLogs {folder} {
+    set logs [glob -nocomplain -types f -directory $folder run.log command.log]
+    foreach child [glob -nocomplain -types d -directory $folder *] {
+        lappend logs {*}[runLogs $child]
+    }
+    return $logs
+}
+
+# spec/BENCH/... is a bench's own run; faults/FAULT/run/.../spec/BENCH/... is a
+# bench rerun under a planted fault
+proc benchLabel {parts} {
+    set spec [lsearch -exact $parts spec]
+    if {$spec < 0 || $spec + 1 >= [llength $parts] - 1} {
+        return ""
+    }
+    set bench [lindex $parts $spec+1]
+    if {[lindex $parts 0] eq "faults"} {
+        return "$bench under [lindex $parts 1]"
+    }
+    return $bench
+}
+
+banner "bench time, summed over each bench's runs"
+puts [format "%-36s %9s %9s %5s  %s" bench "cpu (s)" "wall (s)" runs "without a cpu line"]
 foreach config $configs {
     set name [file rootname [file tail $config]]
-    set spec build/signoff/$name/spec
-    foreach bench [lsort [glob -nocomplain -types d -directory $spec -tails *]] {
-        set total 0
-        set runs 0
-        foreach folder [glob -nocomplain -types d -directory $spec/$bench *] {
-            if {![file exists $folder/run.log.cmd]} {
-                continue
-            }
-            set start [file mtime $folder/run.log.cmd]
-            set end $start
-            foreach log [glob -nocomplain -directory $folder *.log] {
-                set end [expr {max($end, [file mtime $log])}]
-            }
-            incr total [expr {$end - $start}]
-            incr runs
+    set base build/signoff/$name
+    set table [dict create]
+    foreach log [runLogs $base] {
+        set folder [file dirname $log]
+        if {![file exists $log.cmd]} {
+            continue
         }
-        puts [format "%-10s %6d s in %3d runs" $bench $total $runs]
+        set parts [file split [string range $folder [string length $base/] end]]
+        set label [benchLabel $parts]
+        if {$label eq ""} {
+            continue
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set cpu ""
+        regexp {cpu time ([0-9.]+) s \((?:ngspice|tclsh)\)} $text -> cpu
+        set start [file mtime $log.cmd]
+        set end $start
+        foreach other [glob -nocomplain -directory $folder *.log] {
+            set end [expr {max($end, [file mtime $other])}]
+        }
+        set wall [expr {$end - $start}]
+        if {![dict exists $table $label]} {
+            dict set table $label {0.0 0 0 0}
+        }
+        lassign [dict get $table $label] cpuSum wallSum runs missing
+        if {$cpu eq ""} {
+            incr missing
+        } else {
+            set cpuSum [expr {$cpuSum + $cpu}]
+        }
+        dict set table $label [list $cpuSum [expr {$wallSum + $wall}] [incr runs] $missing]
+    }
+    puts "$name:"
+    foreach label [lsort [dict keys $table]] {
+        lassign [dict get $table $label] cpuSum wallSum runs missing
+        puts [format "  %-34s %9.0f %9d %5d  %s" $label $cpuSum $wallSum $runs \
+            [expr {$missing ? $missing : "-"}]]
     }
 }
+
+# WHOLE RUN
+# This process's own time and that of every child it has waited for, signoff and
+# its simulations included
+proc cpuSeconds {} {
+    set channel [open /proc/[pid]/stat r]
+    set text [string trim [read $channel]]
+    close $channel
+    regexp {^\d+ \(.*\) (.*)$} $text -> rest
+    return [expr {[tcl::mathop::+ {*}[lrange $rest 11 14]] / 100.0}]
+}
+banner "whole run"
+puts [format "wall %.1f min, cpu %.1f min" \
+    [expr {([clock milliseconds] - $startedMs) / 60000.0}] [expr {[cpuSeconds] / 60.0}]]
 
 # The unit tests' count closes the log.
 banner "unit tests"
