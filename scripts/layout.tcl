@@ -23,3 +23,24 @@ if {![file exists $gds]} {
     exit 1
 }
 puts "layout: wrote $gds"
+
+# EXTRACTION
+# Magic's merged extraction of the core, the netlist that the benches simulate. Its
+# log is printed only on failure.
+set log build/extracted_merged/extract.log
+file mkdir [file dirname $log]
+file delete -force build/extracted_merged/magic build/extracted_merged/lifsha_amp.spice
+catch {exec magic -dnull -noconsole -rcfile $rc scripts/extract.tcl < /dev/null > $log 2>@1}
+foreach path {build/extracted_merged/magic/lifsha_amp.fingers.spice
+              build/extracted_merged/magic/lifsha_amp.merged.spice} {
+    if {![file exists $path] || [file size $path] == 0} {
+        puts stderr "layout: magic wrote no $path, see $log"
+        exit 1
+    }
+}
+if {[catch {exec tclsh scripts/merged_netlist.tcl 2>@1} message]} {
+    puts stderr $message
+    puts stderr "layout: the merged netlist failed"
+    exit 1
+}
+puts $message
