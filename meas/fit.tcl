@@ -145,39 +145,6 @@ proc fit::evaluate {coefficients x} {
     return $value
 }
 
-# ON-RESISTANCE TABLE
-
-# Points {level ohm}, both sides mixed, averaged at each level to the millivolt,
-# and returned as {millivolts ohm} in ascending order
-proc fit::ronTable {points} {
-    set sums [dict create]
-    foreach point $points {
-        if {[llength $point] != 2} {
-            error "on-resistance point '$point' is not a level and a resistance"
-        }
-        lassign $point level ohm
-        if {$ohm <= 0 || $ohm > 1e5} {
-            error [format "on-resistance %.4g ohm at %.3f V is not a closed switch" $ohm $level]
-        }
-        set millivolts [expr {int(round(1000 * $level))}]
-        dict incr count $millivolts
-        if {[dict exists $sums $millivolts]} {
-            dict set sums $millivolts [expr {[dict get $sums $millivolts] + $ohm}]
-        } else {
-            dict set sums $millivolts $ohm
-        }
-    }
-    if {[dict size $sums] < 2} {
-        error "on-resistance at [dict size $sums] levels, need 2 or more"
-    }
-    set table {}
-    foreach millivolts [lsort -integer [dict keys $sums]] {
-        lappend table [list $millivolts \
-            [expr {double([dict get $sums $millivolts]) / [dict get $count $millivolts]}]]
-    }
-    return $table
-}
-
 # STEP RESPONSE OF ONE HOLD
 
 # The hold starts from the shorted output at edge and has settled by edge + span.
@@ -233,4 +200,131 @@ proc fit::step {data edge span read} {
     set held [wave::at $data outd [expr {$edge + $read}]]
     return [dict create final $final held $held slew $slew delay [expr {max($delay, 0.0)}] \
         tau [expr {($low - $high) / log(100)}]]
+}
+
+proc fit::derivative {coefficients x} {
+    set value 0.0
+    set power [expr {[llength $coefficients] - 1}]
+    foreach c [lreverse [lrange $coefficients 1 end]] {
+        set value [expr {$value * $x + $power * $c}]
+        incr power -1
+    }
+    return $value
+}
+
+# TRACKING LAG
+
+# Holds {level slope held} of a ramp deck, differential, two at each level with slopes of
+# opposite sign. The mean of a pair gives the static transfer and its gain g; the held
+# value of a ramp is g (level - tau slope), so tau = -(held+ - held-) / (g (slope+ - slope-)).
+# A differential level x pairs the pad voltages common + x/2 and common - x/2, so only the
+# sum of their lags is measured, and each side is given the mean of x and -x.
+# Returns {millivolts picoseconds} by pad voltage, ascending.
+proc fit::lagTable {holds common} {
+    set pairs [dict create]
+    foreach hold $holds {
+        if {[llength $hold] != 3} {
+            error "ramp hold '$hold' is not a level, a slope and a held value"
+        }
+        lassign $hold level slope held
+        set key [expr {int(round(1000 * $level))}]
+        if {$slope > 0} {
+            set side rising
+        } elseif {$slope < 0} {
+            set side falling
+        } else {
+            error [format "ramp hold at %.3f V has no slope" $level]
+        }
+        if {[dict exists $pairs $key $side]} {
+            error [format "two %s ramps at %.3f V" $side $level]
+        }
+        dict set pairs $key $side [list $level $slope $held]
+    }
+
+    set levels {}
+    set means {}
+    foreach key [lsort -integer [dict keys $pairs]] {
+        foreach side {rising falling} {
+            if {![dict exists $pairs $key $side]} {
+                error [format "no %s ramp at %.3f V" $side [expr {$key / 1000.0}]]
+            }
+        }
+        set up [dict get $pairs $key rising]
+        set down [dict get $pairs $key falling]
+        lappend levels [expr {([lindex $up 0] + [lindex $down 0]) / 2}]
+        lappend means [expr {([lindex $up 2] + [lindex $down 2]) / 2}]
+    }
+    if {[llength $levels] < 6} {
+        error "ramps at [llength $levels] levels, need 6 or more"
+    }
+    set transfer [polynomial $levels $means 5]
+
+    set lags [dict create]
+    foreach key [lsort -integer [dict keys $pairs]] level $levels {
+        lassign [dict get $pairs $key rising] -> slopeUp heldUp
+        lassign [dict get $pairs $key falling] -> slopeDown heldDown
+        set gain [derivative $transfer $level]
+        if {abs($gain) < 1e-3} {
+            error [format "static gain %.3g at %.3f V is too small to read a lag" $gain $level]
+        }
+        set lag [expr {-($heldUp - $heldDown) / ($gain * ($slopeUp - $slopeDown))}]
+        if {abs($lag) > 10e-9} {
+            error [format "lag %.4g ns at %.3f V is no tracking lag" [expr {$lag * 1e9}] $level]
+        }
+        dict set lags $key $lag
+    }
+
+    set table {}
+    foreach key [lsort -integer [dict keys $lags]] {
+        if {![dict exists $lags [expr {-$key}]]} {
+            error [format "no ramps at %.3f V to mirror %.3f V" [expr {-$key / 1000.0}] [expr {$key / 1000.0}]]
+        }
+        set lag [expr {([dict get $lags $key] + [dict get $lags [expr {-$key}]]) / 2}]
+        set millivolts [expr {int(round(1000 * $common + $key / 2.0))}]
+        lappend table [list $millivolts [expr {1e12 * $lag}]]
+    }
+    return $table
+}
+
+# Least-squares k in y = k x, through the origin
+proc fit::proportion {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "[llength $xs] abscissas against [llength $ys] values"
+    }
+    set xy 0.0
+    set xx 0.0
+    foreach x $xs y $ys {
+        set xy [expr {$xy + $x * $y}]
+        set xx [expr {$xx + $x * $x}]
+    }
+    if {$xx == 0} {
+        error "all abscissas are zero"
+    }
+    return [expr {$xy / $xx}]
+}
+
+# Lag tables {millivolts picoseconds} read at two slopes of a side, in V/ns, taken as
+# tau(v) + k s^2. Returns the table at zero slope, from the mean of the two, and k in
+# ps ns^2/V^2, the mean over the levels.
+proc fit::zeroSlope {steep steepSlope gentle gentleSlope} {
+    if {[llength $steep] != [llength $gentle] || [llength $steep] == 0} {
+        error "lag tables of [llength $steep] and [llength $gentle] levels"
+    }
+    set span [expr {$steepSlope ** 2 - $gentleSlope ** 2}]
+    if {abs($span) < 0.1 * $steepSlope ** 2} {
+        error [format "slopes of %.4g and %.4g V/ns are too alike to part" $steepSlope $gentleSlope]
+    }
+    set growth 0.0
+    foreach a $steep b $gentle {
+        if {[lindex $a 0] != [lindex $b 0]} {
+            error "lag tables differ in their levels at [lindex $a 0] and [lindex $b 0] mV"
+        }
+        set growth [expr {$growth + ([lindex $a 1] - [lindex $b 1]) / $span}]
+    }
+    set growth [expr {$growth / [llength $steep]}]
+    set square [expr {($steepSlope ** 2 + $gentleSlope ** 2) / 2}]
+    set table [lmap a $steep b $gentle {
+        list [lindex $a 0] [expr {([lindex $a 1] + [lindex $b 1]) / 2 - $growth * $square}]
+    }]
+    return [dict create table $table growth $growth]
 }

@@ -53,3 +53,43 @@ proc spectrum::analyse {samples} {
         sfdr [expr {10 * log10($signal / $spur)}] \
         sndr [expr {10 * log10($signal / $rest)}]]
 }
+
+# THIRD HARMONIC SPLIT
+# The harmonic of a coherent record projected on -sin(3 (theta n + phi)), the phase
+# of the cube of the fundamental M sin(theta n + phi), and on -cos(3 (theta n + phi)),
+# each over M. A static transfer x + a3 x^3 reads a3 M^2/4 in phase; a tracking delay
+# that grows with the square of the input reads negative in quadrature.
+proc spectrum::thirdHarmonic {samples} {
+    set count [llength $samples]
+    set bin [dict get [analyse $samples] bin]
+    set third [expr {(3 * $bin) % $count}]
+    if {$third == 0 || 2 * $third == $count || $third == $bin || $third == $count - $bin} {
+        error "third harmonic of bin $bin folds onto DC, Nyquist or the fundamental in $count points"
+    }
+    set pi [expr {acos(-1)}]
+    set theta [expr {2 * $pi * $bin / $count}]
+
+    set a 0.0
+    set b 0.0
+    set n 0
+    foreach x $samples {
+        set a [expr {$a + $x * cos($theta * $n)}]
+        set b [expr {$b + $x * sin($theta * $n)}]
+        incr n
+    }
+    set magnitude [expr {2.0 * hypot($a, $b) / $count}]
+    set phase [expr {atan2($a, $b)}]
+
+    set inPhase 0.0
+    set quadrature 0.0
+    set n 0
+    foreach x $samples {
+        set angle [expr {3 * ($theta * $n + $phase)}]
+        set inPhase [expr {$inPhase + $x * sin($angle)}]
+        set quadrature [expr {$quadrature + $x * cos($angle)}]
+        incr n
+    }
+    return [dict create bin $bin \
+        inphase [expr {-2.0 * $inPhase / $count / $magnitude}] \
+        quadrature [expr {-2.0 * $quadrature / $count / $magnitude}]]
+}

@@ -125,23 +125,38 @@ proc bench::simulate {name path {options {}}} {
 
 # FITS FROM THE BLOCK SIMULATIONS
 
-proc bench::trackParameters {} {
-    set run [simulate track model/track.sp $bench::accurate]
-    set figures [fit::figures [dict get $run log] {ron_point rbottom_point csample_pf}]
-    set table [fit::ronTable [fit::all $figures ron_point 2]]
-    set bottoms [lmap line [fit::all $figures rbottom_point 1] {lindex $line 0}]
-    set rbottom [expr {[tcl::mathop::+ {*}$bottoms] / [llength $bottoms]}]
-    if {$rbottom <= 0} {
-        error "bottom-plate switch resistance $rbottom ohm is not positive"
+# Lag of the sampled value from ramps through each level at two slopes, read where the
+# record reads
+proc bench::lagParameters {} {
+    set run [simulate lag model/lag.sp $bench::accurate]
+    set data [wave::load [file join [dict get $run folder] lag.dat]]
+    set edges [dict get [wave::edges $data] falling]
+    if {[llength $edges] != 62} {
+        error "lag run has [llength $edges] hold edges, need 62"
     }
-    set csample [fit::one $figures csample_pf]
-    if {$csample < 1 || $csample > 5} {
-        error "sampled capacitance $csample pF is out of range"
+    set tables {}
+    set slopes {}
+    foreach first {2 32} {
+        set holds {}
+        set steepness 0.0
+        foreach edge [lrange $edges $first [expr {$first + 29}]] {
+            set level [wave::at $data ind [expr {$edge + 40e-9}]]
+            set slope [expr {([wave::at $data ind $edge] - [wave::at $data ind [expr {$edge - 5e-9}]]) / 5e-9}]
+            lappend holds [list $level $slope [wave::at $data held [expr {$edge + 40e-9}]]]
+            set steepness [expr {$steepness + abs($slope)}]
+        }
+        lappend tables [fit::lagTable $holds 0.9]
+
+        # A side's slope in V/ns is half the differential one
+        lappend slopes [expr {$steepness / 30 / 2 * 1e-9}]
     }
-    set parameters [dict create rsource_ohm 50.0 rbottom_ohm $rbottom csample_pf $csample]
-    foreach point $table {
-        lassign $point millivolts ohm
-        dict set parameters [format ron_%dmv_ohm $millivolts] $ohm
+    lassign $tables steep gentle
+    lassign $slopes steepSlope gentleSlope
+    set lag [fit::zeroSlope $steep $steepSlope $gentle $gentleSlope]
+    set parameters [dict create lag_slope_ps_ns2_per_v2 [dict get $lag growth]]
+    foreach point [dict get $lag table] {
+        lassign $point millivolts picoseconds
+        dict set parameters [format tau_%dmv_ps $millivolts] $picoseconds
     }
     return $parameters
 }
@@ -150,18 +165,25 @@ proc bench::stairParameters {} {
     set run [simulate stair model/stair.sp $bench::accurate]
     set data [wave::load [file join [dict get $run folder] stair.dat]]
     set edges [dict get [wave::edges $data] falling]
-    if {[llength $edges] != 17} {
-        error "stair run has [llength $edges] hold edges, need 17"
+    if {[llength $edges] != 28} {
+        error "stair run has [llength $edges] hold edges, need 28"
     }
-    set levels [lrange $edges 8 end]
 
     # Held values read where the record reads them, so the polynomial holds what slewing
-    # and settling leave there for a hold that starts from the shorted output
+    # and settling leave there for a hold that starts from the shorted output. Each level
+    # is read in its second hold; its first gives the memory of the hold before.
     set inputs {}
     set outputs {}
-    foreach edge $levels {
-        lappend inputs [wave::at $data ind [expr {$edge - 5e-9}]]
-        lappend outputs [wave::at $data outd [expr {$edge + 40e-9}]]
+    set previous [wave::at $data outd [expr {[lindex $edges 7] + 40e-9}]]
+    set steps {}
+    set shifts {}
+    foreach {first second} [lrange $edges 8 25] {
+        set held [wave::at $data outd [expr {$second + 40e-9}]]
+        lappend inputs [wave::at $data ind [expr {$second - 5e-9}]]
+        lappend outputs $held
+        lappend steps [expr {$previous - $held}]
+        lappend shifts [expr {[wave::at $data outd [expr {$first + 40e-9}]] - $held}]
+        set previous $held
     }
     set coefficients [fit::polynomial $inputs $outputs 5]
     lassign $coefficients c0 c1 c2 c3 c4 c5
@@ -172,13 +194,14 @@ proc bench::stairParameters {} {
         set worst [expr {max($worst, abs($y - [fit::evaluate $coefficients $x]))}]
     }
     dict set parameters fit_residual_uv [expr {1e6 * $worst}]
+    dict set parameters memory_uv_per_v [expr {1e6 * [fit::proportion $steps $shifts]}]
 
     # Slewing and settling from the two full-scale holds
     set slews {}
     set taus {}
     set delays {}
     set errors {}
-    foreach edge [list [lindex $levels 0] [lindex $levels end]] {
+    foreach edge [lrange $edges 26 27] {
         set step [fit::step $data $edge 95e-9 40e-9]
         lappend slews [dict get $step slew]
         lappend taus [dict get $step tau]
@@ -228,7 +251,7 @@ proc bench::model {parameters name frequency count noise} {
 
 # TRANSISTOR RECORD
 
-proc bench::transistorSfdr {started} {
+proc bench::transistorRecord {started} {
     variable warmup
     variable holds
     set run [finish $started]
@@ -238,7 +261,14 @@ proc bench::transistorSfdr {started} {
     if {[llength $values] < $warmup + $holds} {
         error "transistor record has [llength $values] holds, need [expr {$warmup + $holds}]"
     }
-    return [spectrum::analyse [lrange $values $warmup [expr {$warmup + $holds - 1}]]]
+    return [lrange $values $warmup [expr {$warmup + $holds - 1}]]
+}
+
+# Third harmonic against the fundamental, in phase with a static transfer and in quadrature
+proc bench::thirdHarmonic {prefix values} {
+    set split [spectrum::thirdHarmonic $values]
+    wave::figure ${prefix}hd3_inphase [dict get $split inphase]
+    wave::figure ${prefix}hd3_quadrature [dict get $split quadrature]
 }
 
 # The model bench runs at tt, where its locked rows are, against the transistor record;
@@ -250,7 +280,7 @@ proc bench::main {} {
     }
 
     # PARAMETERS AT THE CORNER
-    set parameters [dict merge [bench::trackParameters] [bench::stairParameters] \
+    set parameters [dict merge [bench::lagParameters] [bench::stairParameters] \
         [bench::noiseParameters]]
     dict for {name value} $parameters {
         wave::figure $name $value
@@ -260,10 +290,14 @@ proc bench::main {} {
     if {!$long} {
         set out [bench::model $parameters record $bench::sfdrHz \
             [expr {$bench::warmup + $bench::holds}] 0]
-        set model [spectrum::analyse [record::values $out $bench::warmup $bench::holds]]
+        set values [record::values $out $bench::warmup $bench::holds]
+        set model [spectrum::analyse $values]
         wave::figure model_sfdr_db [dict get $model sfdr]
-        set transistor [bench::transistorSfdr $record]
+        bench::thirdHarmonic model_ $values
+        set values [bench::transistorRecord $record]
+        set transistor [spectrum::analyse $values]
         wave::figure sfdr_db [dict get $transistor sfdr]
+        bench::thirdHarmonic {} $values
         wave::figure gap_db [expr {abs([dict get $model sfdr] - [dict get $transistor sfdr])}]
     }
 

@@ -17,9 +17,6 @@ module lifsha_model (
     real a3_per_v2       = 0.0;
     real a4_per_v3       = 0.0;
     real a5_per_v4       = 0.0;
-    real rsource_ohm     = 50.0;       // pad source
-    real rbottom_ohm     = 76.0;       // bottom-plate switch, at vcmi
-    real csample_pf      = 2.27;       // C1 and its top-plate load, as the pad sees it in sampling
     real hold_delay_ns   = 3.3;        // hold edge at the clk pin to the first output movement
     real slew_v_per_ns   = 0.063;      // differential
     real settle_tau_ns   = 2.1;        // linear settling after slewing
@@ -29,12 +26,15 @@ module lifsha_model (
     real amp_recover_ns  = 150.0;      // bias_ok to the first valid hold
     real output_cm_v     = 0.9;
     real read_ns         = 40.0;       // where the next stage reads the hold
+    real memory_uv_per_v = 0.0;        // share of the previous held value in a hold
+    real lag_slope_ps_ns2_per_v2 = 0.0;  // lag growth with the square of the pad's slope
 
-    // Input switch on-resistance against pad voltage, ascending, linear between points
-    localparam int RON_POINTS = 64;
-    real ron_level_v [RON_POINTS];
-    real ron_ohm     [RON_POINTS];
-    int  ron_count;
+    // Tracking lag against pad voltage, ascending, linear between points: the sampled value
+    // trails a ramp on the pad by this much, from the hold edge at the clk pin
+    localparam int LAG_POINTS = 64;
+    real lag_level_v [LAG_POINTS];
+    real lag_ps      [LAG_POINTS];
+    int  lag_count;
 
     localparam real SLOPE_WINDOW_NS = 5.0;  // an input that has not moved for this long is parked
     localparam real OUTPUT_STEP_NS  = 0.5;
@@ -51,11 +51,11 @@ module lifsha_model (
         int             millivolts;
         real            value;
 
-        ron_count = 2;
-        ron_level_v[0] = 0.55;
-        ron_ohm[0]     = 31.2;
-        ron_level_v[1] = 1.25;
-        ron_ohm[1]     = 34.4;
+        lag_count = 2;
+        lag_level_v[0] = 0.55;
+        lag_ps[0]      = -42.9;
+        lag_level_v[1] = 1.25;
+        lag_ps[1]      = -42.9;
 
         if ($value$plusargs("seed=%d", seed)) ;
         begin
@@ -69,7 +69,7 @@ module lifsha_model (
                 $display("lifsha_model: cannot open %s", path);
                 $fatal(1);
             end
-            ron_count = 0;
+            lag_count = 0;
             forever begin
                 name = "";
                 count = $fscanf(file, " %s %f", name, value);
@@ -77,14 +77,14 @@ module lifsha_model (
                 if (count != 2) begin
                     $display("lifsha_model: unreadable line in %s at '%0s'", path, name);
                     $fatal(1);
-                end else if ($sscanf(name, "ron_%dmv_ohm", millivolts) == 1) begin
-                    if (ron_count == RON_POINTS) begin
-                        $display("lifsha_model: more than %0d ron points in %s", RON_POINTS, path);
+                end else if ($sscanf(name, "tau_%dmv_ps", millivolts) == 1) begin
+                    if (lag_count == LAG_POINTS) begin
+                        $display("lifsha_model: more than %0d lag points in %s", LAG_POINTS, path);
                         $fatal(1);
                     end
-                    ron_level_v[ron_count] = millivolts / 1000.0;
-                    ron_ohm[ron_count]     = value;
-                    ron_count++;
+                    lag_level_v[lag_count] = millivolts / 1000.0;
+                    lag_ps[lag_count]      = value;
+                    lag_count++;
                 end else begin
                     case (name)
                         "offset_mv":      offset_mv      = value;
@@ -93,9 +93,6 @@ module lifsha_model (
                         "a3_per_v2":      a3_per_v2      = value;
                         "a4_per_v3":      a4_per_v3      = value;
                         "a5_per_v4":      a5_per_v4      = value;
-                        "rsource_ohm":    rsource_ohm    = value;
-                        "rbottom_ohm":    rbottom_ohm    = value;
-                        "csample_pf":     csample_pf     = value;
                         "hold_delay_ns":  hold_delay_ns  = value;
                         "slew_v_per_ns":  slew_v_per_ns  = value;
                         "settle_tau_ns":  settle_tau_ns  = value;
@@ -105,37 +102,34 @@ module lifsha_model (
                         "amp_recover_ns": amp_recover_ns = value;
                         "output_cm_v":    output_cm_v    = value;
                         "read_ns":        read_ns        = value;
+                        "memory_uv_per_v": memory_uv_per_v = value;
+                        "lag_slope_ps_ns2_per_v2": lag_slope_ps_ns2_per_v2 = value;
                         default: ;  // figures the bench prints for the record only
                     endcase
                 end
             end
             $fclose(file);
-            if (ron_count < 2) begin
-                $display("lifsha_model: %s gives %0d ron points, need 2 or more", path, ron_count);
+            if (lag_count < 2) begin
+                $display("lifsha_model: %s gives %0d lag points, need 2 or more", path, lag_count);
                 $fatal(1);
             end
-            for (int i = 1; i < ron_count; i++)
-                if (ron_level_v[i] <= ron_level_v[i-1]) begin
-                    $display("lifsha_model: ron points in %s are not ascending", path);
+            for (int i = 1; i < lag_count; i++)
+                if (lag_level_v[i] <= lag_level_v[i-1]) begin
+                    $display("lifsha_model: lag points in %s are not ascending", path);
                     $fatal(1);
                 end
         end
     end
 
-    // TRACKING
-    // tau(v) = (Rsource + Ron(v) + Rbottom) * Csample, each side at its own pad voltage
-    function automatic real ron_at(real v);
-        int i;
-        if (v <= ron_level_v[0]) return ron_ohm[0];
-        if (v >= ron_level_v[ron_count-1]) return ron_ohm[ron_count-1];
-        i = 1;
-        while (ron_level_v[i] < v) i++;
-        return ron_ohm[i-1] + (ron_ohm[i] - ron_ohm[i-1])
-                            * (v - ron_level_v[i-1]) / (ron_level_v[i] - ron_level_v[i-1]);
-    endfunction
-
+    // TRACKING, each side at its own pad voltage
     function automatic real tau_ns(real v);
-        return (rsource_ohm + ron_at(v) + rbottom_ohm) * csample_pf * 1e-3;
+        int i;
+        if (v <= lag_level_v[0]) return lag_ps[0] * 1e-3;
+        if (v >= lag_level_v[lag_count-1]) return lag_ps[lag_count-1] * 1e-3;
+        i = 1;
+        while (lag_level_v[i] < v) i++;
+        return (lag_ps[i-1] + (lag_ps[i] - lag_ps[i-1])
+                            * (v - lag_level_v[i-1]) / (lag_level_v[i] - lag_level_v[i-1])) * 1e-3;
     endfunction
 
     // The pads are read as straight lines through their last two updates, so a bench
@@ -164,7 +158,7 @@ module lifsha_model (
         real rate, v;
         rate = slope(last, previous);
         v = now + rate * ($realtime - last_time);
-        return v - tau_ns(v) * rate;
+        return v - (tau_ns(v) + lag_slope_ps_ns2_per_v2 * 1e-3 * rate * rate) * rate;
     endfunction
 
     // STATIC TRANSFER
@@ -234,16 +228,19 @@ module lifsha_model (
     endfunction
 
     // HOLD
-    real  held;
+    real  held = 0.0;
     real  hold_edge;
     event hold_started;
 
     always @(negedge clk) begin
-        real sp, sn, noise;
+        real sp, sn, noise, target;
         sp = tracked(vinp, last_p, previous_p);
         sn = tracked(vinn, last_n, previous_n);
         noise = noisy ? gaussian_uv(ktc_noise_uv) + gaussian_uv(amp_noise_uv) : 0.0;
-        held = transfer(sp - sn) + noise;
+        // The polynomial is fitted to a hold after one at its own level, so the memory
+        // acts on the previous value's distance from it
+        target = transfer(sp - sn);
+        held = target + memory_uv_per_v * 1e-6 * (held - target) + noise;
         hold_edge = $realtime;
         -> hold_started;
     end

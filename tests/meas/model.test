@@ -64,20 +64,97 @@ test model-fit-3 {repeated abscissas cannot fix a cubic} -body {
     fit::polynomial {0.1 0.1 0.1 0.2 0.2} {1 1 1 2 2} 3
 } -returnCodes error -result {points too few or too alike for the fit}
 
-# ON-RESISTANCE TABLE
+test model-fit-4 {derivative of a polynomial} -body {
+    within [fit::derivative {1.0 2.0 3.0 4.0} 0.5] 8.0 1e-12
+} -result 1
 
-test model-ron-1 {both sides averaged by level, ascending, from either order} -body {
-    list [fit::ronTable {{1.25 40} {0.55 30} {0.5500001 32} {1.25 42}}] \
-        [fit::ronTable {{0.55 32} {1.25 42} {1.25 40} {0.55 30}}]
-} -result {{{550 31.0} {1250 41.0}} {{550 31.0} {1250 41.0}}}
+test model-fit-5 {proportion through the origin, of either sign} -body {
+    list [within [fit::proportion {0.1 -0.2 0.3} {5e-7 -1e-6 1.5e-6}] 5e-6 1e-12] \
+        [within [fit::proportion {0.1 0.2} {-1e-6 -2e-6}] -1e-5 1e-12]
+} -result {1 1}
 
-test model-ron-2 {a negative drop is no closed switch} -body {
-    fit::ronTable {{0.55 30} {1.25 -3}}
-} -returnCodes error -result {on-resistance -3 ohm at 1.250 V is not a closed switch}
+test model-fit-6 {a proportion of zero abscissas fails} -body {
+    fit::proportion {0 0} {1 2}
+} -returnCodes error -result {all abscissas are zero}
 
-test model-ron-3 {one level is not a table} -body {
-    fit::ronTable {{0.9 30} {0.9 31}}
-} -returnCodes error -result {on-resistance at 1 levels, need 2 or more}
+# TRACKING LAG
+
+# Holds of a ramp deck: each pad lags by tau(v) = 300 ps + 20 ps/V2 (v - 0.9)^2
+# + 5 ps/V (v - 0.9), and the held value is a cubic of the lagging differential input
+proc rampHolds {slope levels} {
+    set holds {}
+    foreach x $levels {
+        foreach s [list $slope [expr {-$slope}]] {
+            set lag 0.0
+            foreach v [list [expr {0.9 + $x / 2}] [expr {0.9 - $x / 2}]] {
+                set lag [expr {$lag + 0.5 * (300e-12 + 20e-12 * ($v - 0.9) ** 2 + 5e-12 * ($v - 0.9))}]
+            }
+            set sampled [expr {$x - $lag * $s}]
+            lappend holds [list $x $s [expr {0.002 - 0.69 * $sampled + 0.01 * $sampled ** 3}]]
+        }
+    }
+    return $holds
+}
+
+proc rampLevels {} {
+    lmap k {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} {expr {0.1 * $k}}
+}
+
+test model-lag-1 {the lag's even part by pad voltage, from an inverting transfer} -body {
+    set table [fit::lagTable [rampHolds 2e7 [rampLevels]] 0.9]
+    list [llength $table] [lindex $table 0 0] [lindex $table end 0] \
+        [within [lindex $table 0 1] [expr {300 + 20 * 0.35 ** 2}] 0.01] \
+        [within [lindex $table 7 1] 300.0 0.01] \
+        [within [lindex $table end 1] [lindex $table 0 1] 1e-6]
+} -result {15 550 1250 1 1 1}
+
+test model-lag-2 {the holds in any order, and a smaller slope, give the same lag} -body {
+    set table [fit::lagTable [lreverse [rampHolds 1e7 [rampLevels]]] 0.9]
+    within [lindex $table 0 1] [expr {300 + 20 * 0.35 ** 2}] 0.01
+} -result 1
+
+test model-lag-3 {a level with one ramp fails} -body {
+    fit::lagTable [lrange [rampHolds 2e7 [rampLevels]] 0 end-1] 0.9
+} -returnCodes error -result {no falling ramp at 0.700 V}
+
+test model-lag-4 {a level without its mirror fails} -body {
+    fit::lagTable [lrange [rampHolds 2e7 [rampLevels]] 0 end-2] 0.9
+} -returnCodes error -result {no ramps at 0.700 V to mirror -0.700 V}
+
+test model-lag-5 {a hold with a field missing fails} -body {
+    fit::lagTable [list {0.1 2e7} {*}[rampHolds 2e7 [rampLevels]]] 0.9
+} -returnCodes error -result {ramp hold '0.1 2e7' is not a level, a slope and a held value}
+
+test model-lag-6 {a hold without a slope fails} -body {
+    fit::lagTable [list {0.1 0 0.5} {*}[rampHolds 2e7 [rampLevels]]] 0.9
+} -returnCodes error -result {ramp hold at 0.100 V has no slope}
+
+# Lag of 300 ps + 20 ps/V2 (v - 0.9)^2 that grows by 1000 ps ns2/V2 times the slope squared
+proc slopeTable {slope} {
+    lmap millivolts {550 900 1250} {
+        list $millivolts [expr {300 + 20 * ($millivolts / 1000.0 - 0.9) ** 2 + 1000 * $slope ** 2}]
+    }
+}
+
+test model-lag-7 {the lag at zero slope and its growth with the slope squared} -body {
+    set lag [fit::zeroSlope [slopeTable 0.01] 0.01 [slopeTable 0.005] 0.005]
+    set table [dict get $lag table]
+    list [within [dict get $lag growth] 1000.0 1e-6] [lmap point $table {lindex $point 0}] \
+        [within [lindex $table 0 1] [expr {300 + 20 * 0.35 ** 2}] 1e-9] \
+        [within [lindex $table 1 1] 300.0 1e-9]
+} -result {1 {550 900 1250} 1 1}
+
+test model-lag-8 {the slopes in either order give the same growth} -body {
+    within [dict get [fit::zeroSlope [slopeTable 0.005] 0.005 [slopeTable 0.01] 0.01] growth] 1000.0 1e-6
+} -result 1
+
+test model-lag-9 {tables at different levels fail} -body {
+    fit::zeroSlope [slopeTable 0.01] 0.01 [lreplace [slopeTable 0.005] 1 1 {950 300.0}] 0.005
+} -returnCodes error -result {lag tables differ in their levels at 900 and 950 mV}
+
+test model-lag-10 {two slopes too alike fail} -body {
+    fit::zeroSlope [slopeTable 0.01] 0.01 [slopeTable 0.0099] 0.0099
+} -returnCodes error -result {slopes of 0.01 and 0.0099 V/ns are too alike to part}
 
 # STEP RESPONSE
 
@@ -195,7 +272,7 @@ proc modelRun {params holds} {
     return $out
 }
 
-# Gain 0.5, 2 mV offset, tau = 1000 ohm x 1 pF: each sample is 0.5 (v - tau dv/dt) + 2 mV
+# Gain 0.5, 2 mV offset, a lag of 1 ns: each sample is 0.5 (v - tau dv/dt) + 2 mV
 test model-sv-1 {held values follow gain, offset and the tracking lag} -body {
     set values [record::values [modelRun slow_track.txt 72] 8 64]
     set pi [expr {acos(-1)}]
@@ -216,6 +293,38 @@ test model-sv-1 {held values follow gain, offset and the tracking lag} -body {
 test model-sv-2 {a garbled parameter file stops the model} -body {
     modelRun garbled.txt 72
 } -returnCodes error -match glob -result {*unreadable line*} -cleanup signals::cleanup
+
+# A lag of 1 ps/mV up to 1 V, flat above, that grows by 1e4 ns ns2/V2 times the slope
+# squared, and a memory of a tenth: sample n is 0.5 x + 2 mV + 0.1 (held n-1 - 0.5 x - 2 mV),
+# x the differential input lagged side by side. The model reads the pads' slope from its
+# 0.25 ns input steps, which costs about 0.1 mV here against effects of 10 mV and more.
+test model-sv-3 {the lag table, the lag's growth with slope and the memory} -body {
+    set values [record::values [modelRun lag_table.txt 72] 8 64]
+    set pi [expr {acos(-1)}]
+    set rate [expr {2 * $pi * 4.53125e6 * 1e-9}]
+    set worst 0.0
+    set previous ""
+    set n 8
+    foreach value $values {
+        set phase [expr {2 * $pi * 4.53125e6 * (50 + 100 * $n) * 1e-9}]
+        set p [expr {0.35 * sin($phase)}]
+        set dp [expr {0.35 * $rate * cos($phase)}]
+        set lagP [expr {min(0.9 + $p, 1.0) + 1e4 * $dp ** 2}]
+        set lagN [expr {min(0.9 - $p, 1.0) + 1e4 * $dp ** 2}]
+        set target [expr {2e-3 + 0.5 * (2 * $p - ($lagP + $lagN) * $dp)}]
+        if {$previous ne ""} {
+            set ideal [expr {$target + 0.1 * ($previous - $target)}]
+            set worst [expr {max($worst, abs($value - $ideal))}]
+        }
+        set previous $value
+        incr n
+    }
+    expr {$worst < 2e-4}
+} -result 1
+
+test model-sv-4 {lag points out of order stop the model} -body {
+    modelRun lag_unordered.txt 72
+} -returnCodes error -match glob -result {*lag points*not ascending*} -cleanup signals::cleanup
 
 # LONG RECORD
 
@@ -246,5 +355,64 @@ test model-long-1 {4096 points: SFDR and SNDR of a known tone} -body {
 test model-long-2 {a spur twice as large costs 6 dB} -body {
     within [dict get [spectrum::analyse [longTone -73.98]] sfdr] 73.98 0.01
 } -result 1
+
+# THIRD HARMONIC SPLIT
+
+# 64 points, the fundamental in bin 29 at an arbitrary phase, and a third harmonic
+# with parts p in phase with the fundamental's cube and q in quadrature
+proc splitRecord {bin p q {phase 0.7} {count 64}} {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set angle [expr {2 * $pi * $bin * $n / $count + $phase}]
+        lappend samples [expr {0.5 * sin($angle) - 0.5 * $p * sin(3 * $angle) - 0.5 * $q * cos(3 * $angle)}]
+    }
+    return $samples
+}
+
+test model-split-1 {known parts in phase and in quadrature, either sign} -body {
+    set result {}
+    foreach {p q} {-3e-6 2.6e-6 2e-6 -1e-6} {
+        set split [spectrum::thirdHarmonic [splitRecord 29 $p $q]]
+        lappend result [dict get $split bin] [within [dict get $split inphase] $p 1e-9] \
+            [within [dict get $split quadrature] $q 1e-9]
+    }
+    set result
+} -result {29 1 1 29 1 1}
+
+test model-split-2 {a third harmonic below Nyquist, at another phase} -body {
+    set split [spectrum::thirdHarmonic [splitRecord 3 -2.8e-6 0.13e-6 -2.1]]
+    list [dict get $split bin] [within [dict get $split inphase] -2.8e-6 1e-9] \
+        [within [dict get $split quadrature] 0.13e-6 1e-9]
+} -result {3 1 1}
+
+# A static cube reads a3 M^2/4 in phase; a delay growing as the input squared reads
+# -tau2 M^2 theta/4 in quadrature, theta the phase step between samples
+test model-split-3 {a static cube and a delay curvature land on their own axes} -body {
+    set pi [expr {acos(-1)}]
+    set theta [expr {2 * $pi * 29 / 64}]
+    set static {}
+    set delayed {}
+    for {set n 0} {$n < 64} {incr n} {
+        set x [expr {0.7 * sin($theta * $n + 0.3)}]
+        lappend static [expr {$x + 1e-4 * $x ** 3}]
+        set lag [expr {1e-3 * $x ** 2}]
+        lappend delayed [expr {0.7 * sin($theta * ($n - $lag) + 0.3)}]
+    }
+    set cube [spectrum::thirdHarmonic $static]
+    set curve [spectrum::thirdHarmonic $delayed]
+    list [within [dict get $cube inphase] [expr {1e-4 * 0.49 / 4}] 1e-8] \
+        [within [dict get $cube quadrature] 0.0 1e-9] \
+        [within [dict get $curve quadrature] [expr {-1e-3 * 0.49 * $theta / 4}] 2e-6] \
+        [within [dict get $curve inphase] 0.0 1e-6]
+} -result {1 1 1 1}
+
+test model-split-4 {a third harmonic folded onto the fundamental's mirror fails} -body {
+    spectrum::thirdHarmonic [splitRecord 16 1e-3 0.0]
+} -returnCodes error -result {third harmonic of bin 16 folds onto DC, Nyquist or the fundamental in 64 points}
+
+test model-split-5 {a record that is not a power of 2 fails} -body {
+    spectrum::thirdHarmonic [lrange [splitRecord 29 1e-6 0.0] 0 62]
+} -returnCodes error -result {record has 63 samples, need a power of 2 of at least 8}
 
 cleanupTests
