@@ -256,6 +256,25 @@ amplifier with the other blocks as schematics.
      - 111.3
      - 108.0
      - 3.33
+   * - 6
+     - tracking lag from input ramps through each level at 10 mV/ns a side
+       (``model/lag.sp``) in place of the on-resistance table; stair as in 5; transistor
+       record at reltol 1e-4 with the breakpoints, on the present extracted amplifier
+     - 110.73
+     - 107.58
+     - 3.15
+   * - 7
+     - as 6, with the stair at the record's 100 ns clock, each level read in its second
+       hold, and the memory of the previous hold in the model
+     - 109.65
+     - 107.58
+     - 2.07
+   * - 8
+     - as 7, with the ramps at 10 and 5 mV/ns: the lag at zero slope by level, and its
+       growth with the square of the slope
+     - 109.13
+     - 107.58
+     - 1.55
 
 In attempt 1 the settling error of the transistors at 40 ns was mostly proportional to
 the signal, after an overshoot, so slewing followed by one exponential got its shape and
@@ -323,3 +342,77 @@ At reltol 1e-3 the third harmonic of the record still moves with the breakpoints
 (3.8e-6 to 7.7e-6 over six placements and spacings at bin 29), so a gap read from the
 CI record carries about 3 dB of the simulator's accuracy.
 
+Attempts 6 to 8
+~~~~~~~~~~~~~~~
+
+The transistor record of attempts 6 to 8 is the bench's own, from ``signoff sim
+signoff/lifsha.toml model --corner tt`` on the present extracted amplifier, at reltol
+1e-4 with the breakpoints. It took 1393 s of CPU (``record_cpu_s``) and gave 107.58 dB,
+the same file to the bit in both runs below. The attempt 5 model reads 111.30 dB on it,
+a gap of 3.72 dB. Attempt 8 is that command on the committed bench, which now prints the
+split of both records (``hd3_inphase``, ``hd3_quadrature`` and their ``model_`` twins).
+For attempts 6 and 7, the lag deck with one slope and the new stair ran through the
+bench's own deck writer with the tt header and netlist of the first run, and the model
+ran in Icarus on those parameters against the same transistor record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - model in phase
+     - model quadrature
+     - transistors in phase
+     - transistors quadrature
+   * - 5, present amplifier
+     - -2.32e-6
+     - 1.42e-6
+     - -3.44e-6
+     - 2.38e-6
+   * - 6
+     - -2.27e-6
+     - 1.82e-6
+     - -3.44e-6
+     - 2.38e-6
+   * - 7
+     - -2.75e-6
+     - 1.82e-6
+     - -3.44e-6
+     - 2.38e-6
+   * - 8
+     - -2.52e-6
+     - 2.42e-6
+     - -3.44e-6
+     - 2.38e-6
+
+The ramps cross each level at the hold edge and run on for 2 ns, and the input is back
+at the level well before the read, so that the two ramps of a level leave the same input
+on the open switch. The difference of the two held values over the static gain gives the
+lag, which counts the charge the 50 ohm source supplies to the input node's junctions,
+the bootstrap network and the switch channel. Only the sum of the two pads' lags is seen,
+so each pad gets the mean of a level and its mirror. The lag is near -43 ps at tt, so
+the sampling instant falls about 0.4 ns after the clk pin's edge, just past the 0.36 ns
+of the RC product. Its curvature is -2.0 ps/V², against the -1.7 ps/V² of the
+on-resistance table, which raised the quadrature part from 1.42e-6 to 1.82e-6.
+
+At 5 mV/ns the lag is 0.08 ps less than at 10 mV/ns at every level, so the lag grows
+with the square of the slope (about 1150 ps ns²/V²). In the record the slope is largest
+where the input crosses mid-scale, and this term adds to the quadrature part with the same
+sign as the curvature. With it, attempt 8's quadrature part is 2.42e-6 against the
+transistors' 2.38e-6.
+
+The stair now runs at the record's clock. Its first holds agree with the old 100 ns
+stair to 0.4 uV, so the hold length does not matter. The memory does: each hold carries
+-2.3 to -3.1 uV per volt of the previous held value, and the old stair read its lowest
+level right after eight holds at mid-scale, 1.3 uV off the value the same level holds
+after itself. That one point moved the fitted third-order term from -2.0e-5 to
+-1.3e-5 /V² and the fifth-order term from 1.1e-5 to -0.5e-5 /V⁴, and the static third
+harmonic from -2.29e-6 to -2.75e-6. The memory is linear and adds no harmonic, but the
+model carries it (``memory_uv_per_v``).
+
+The row is met at 1.55 dB. The rest of the gap is the static part, 27% short of the
+transistors'. It is within what the stair resolves: the same stair deck composed for the
+bench run and for the hand run of attempt 7 (which differ only in their include paths)
+gave held values up to 0.45 uV apart, which moves the model's in-phase part between
+-2.52e-6 and -2.75e-6. The transistors' split is no steadier between decks: the earlier
+hand run of the composed sfdr deck gave -3.03e-6 and 2.60e-6 (108.0 dB), and the
+bench's record on the present amplifier -3.44e-6 and 2.38e-6 (107.58 dB).
