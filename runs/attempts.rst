@@ -411,8 +411,11 @@ model carries it (``memory_uv_per_v``).
 
 The row is met at 1.55 dB. The rest of the gap is the static part, 27% short of the
 transistors'. It is within what the stair resolves: the same stair deck composed for the
-bench run and for the hand run of attempt 7 (which differ only in their include paths)
+bench run and for the hand run of attempt 7, which differ only in their include paths,
 gave held values up to 0.45 uV apart, which moves the model's in-phase part between
--2.52e-6 and -2.75e-6. The transistors' split is no steadier between decks: the earlier
-hand run of the composed sfdr deck gave -3.03e-6 and 2.60e-6 (108.0 dB), and the
-bench's record on the present amplifier -3.44e-6 and 2.38e-6 (107.58 dB).
+-2.52e-6 and -2.75e-6. The lag deck composed twice with the same paths gave the same
+file to the bit, so the spread is how far the solution at reltol 1e-4 depends on
+incidental detail of the deck, not a seed. The transistors' split is no steadier between
+decks: the earlier hand run of the composed sfdr deck gave -3.03e-6 and 2.60e-6
+(108.0 dB), and the bench's record on the present amplifier -3.44e-6 and 2.38e-6
+(107.58 dB).
