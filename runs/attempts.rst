@@ -402,11 +402,13 @@ transistors' 2.38e-6.
 
 The stair now runs at the record's clock. Its first holds agree with the old 100 ns
 stair to 0.4 uV, so the hold length does not matter. The memory does: each hold carries
--2.3 to -3.1 uV per volt of the previous held value, and the old stair read its lowest
-level right after eight holds at mid-scale, 1.3 uV off the value the same level holds
-after itself. That one point moved the fitted third-order term from -2.0e-5 to
--1.3e-5 /V² and the fifth-order term from 1.1e-5 to -0.5e-5 /V⁴, and the static third
-harmonic from -2.29e-6 to -2.75e-6. The memory is linear and adds no harmonic, but the
+-2.3 to -3.1 uV per volt of the previous held value, and the first hold of the lowest
+level, which follows eight holds at mid-scale, is 1.3 uV off the value that level holds
+after itself. On the 0.7 V sine, the polynomial through the first holds gives a static
+third harmonic of -2.22e-6 (the old stair -2.29e-6) and the one through the second holds
+-2.77e-6. The third- and fifth-order terms trade off against each other on nine levels
+(-2.0e-5 /V² and 1.1e-5 /V⁴ in the old fit, -1.3e-5 /V² and -0.5e-5 /V⁴ in the new), so
+the harmonic is the figure to compare. The memory is linear and adds no harmonic, but the
 model carries it (``memory_uv_per_v``).
 
 The row is met at 1.55 dB. The rest of the gap is the static part, 27% short of the
