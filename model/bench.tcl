@@ -70,8 +70,8 @@ proc bench::expand {path cells {depth 0}} {
     return $out
 }
 
-# A run is started and then finished, so that the long transistor record can run
-# beside the block simulations
+# A run is started and then finished, so that the block simulations and the transistor
+# record run side by side
 proc bench::start {name path {options {}}} {
     set folder [file join [setting SIGNOFF_DIR] $name]
     file mkdir $folder
@@ -119,16 +119,12 @@ proc bench::cpuSeconds {run} {
     return $seconds
 }
 
-proc bench::simulate {name path {options {}}} {
-    return [finish [start $name $path $options]]
-}
-
 # FITS FROM THE BLOCK SIMULATIONS
 
 # Lag of the sampled value from ramps through each level at two slopes, read where the
 # record reads
-proc bench::lagParameters {} {
-    set run [simulate lag model/lag.sp $bench::accurate]
+proc bench::lagParameters {started} {
+    set run [finish $started]
     set data [wave::load [file join [dict get $run folder] lag.dat]]
     set edges [dict get [wave::edges $data] falling]
     if {[llength $edges] != 62} {
@@ -161,8 +157,8 @@ proc bench::lagParameters {} {
     return $parameters
 }
 
-proc bench::stairParameters {} {
-    set run [simulate stair model/stair.sp $bench::accurate]
+proc bench::stairParameters {started} {
+    set run [finish $started]
     set data [wave::load [file join [dict get $run folder] stair.dat]]
     set edges [dict get [wave::edges $data] falling]
     if {[llength $edges] != 28} {
@@ -215,8 +211,8 @@ proc bench::stairParameters {} {
     return $parameters
 }
 
-proc bench::noiseParameters {} {
-    set run [simulate noise benches/noise.sp]
+proc bench::noiseParameters {started} {
+    set run [finish $started]
     set figures [fit::figures [dict get $run log] {ktc_uv onoise_uv}]
     return [dict create ktc_noise_uv [fit::one $figures ktc_uv] \
         amp_noise_uv [fit::one $figures onoise_uv]]
@@ -280,8 +276,12 @@ proc bench::main {} {
     }
 
     # PARAMETERS AT THE CORNER
-    set parameters [dict merge [bench::lagParameters] [bench::stairParameters] \
-        [bench::noiseParameters]]
+    # The three block simulations run side by side
+    set lag [bench::start lag model/lag.sp $bench::accurate]
+    set stair [bench::start stair model/stair.sp $bench::accurate]
+    set noise [bench::start noise benches/noise.sp]
+    set parameters [dict merge [bench::lagParameters $lag] [bench::stairParameters $stair] \
+        [bench::noiseParameters $noise]]
     dict for {name value} $parameters {
         wave::figure $name $value
     }
