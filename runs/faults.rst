@@ -150,7 +150,173 @@ transistor record 84 dB at ss_cold. The fault entry aimed at
 ``spec:model_sfdr_long`` (small_boot_cap_model) is therefore not caught, and it
 stays in the configuration as a listed miss in ``signoff/pending``. The slip is
 caught by the switch's own row, ``boot_ron``, at ss_cold, by a second entry with
-the same patch (small_boot_cap_switch).
+the same patch (small_boot_cap_switch). The fault that the model catches is
+the narrow tail source below.
+
+Tail source at a third of its width
+-----------------------------------
+
+``tests/faults/narrow_tail.patch`` draws the first stage's tail source ``xm0``
+40 um wide, the width of the input pair on the next line, instead of 120 um.
+The slip is made alike in ``spice/lifsha_amp.spice`` and in the device table of
+``layout/lifsha_amp.tcl``, so the drawn core still matches its schematic, and
+its fault entry (narrow_tail_model) rebuilds the layout with ``make layout``.
+It is the model-visible fault that small_boot_cap_model could not be.
+
+How the slip reaches the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench simulates the amplifier from its extracted layout. In the patched
+run folder of ``model_long`` at ss_cold, the extracted ``lifsha_amp`` in
+``cells.spice`` holds the tail as 24 fingers of 1.67 um (40 um in all), netgen
+reports that the circuits match uniquely, and the stair deck (``stair/run.sp``)
+includes that netlist. The tail then carries less current, so the hold slews and
+settles slower, and a full-scale hold is still short of its final value at 40 ns,
+where the stair fit reads its static polynomial. The model takes that shortfall
+into its transfer polynomial.
+
+Candidates
+~~~~~~~~~~
+
+Each candidate was an edit of one width in a copy of the project (the work tree
+with its built layout and logic netlist). The tail's width was changed alike in
+the schematic and the layout table, followed by ``make layout``. Each copy was
+run from its root with::
+
+    signoff sim signoff/lifsha.toml model_long --corner ss_cold
+
+All figures below come from the model, with parameters fitted on the schematic
+of the sampler and switches and the extracted amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - sfdr_long_db at ss_cold
+     - what the fits gave
+   * - clean
+     - 88.71
+     - on-resistance 35.1 to 41.0 ohm, slew 0.0261 V/ns, settle_error_uv 80
+   * - ``lifsha_boot`` default ``wsw=3`` instead of 30
+     - 88.71
+     - on-resistance 352 to 404 ohm, almost straight over the range, so the tracking
+       error stays linear
+   * - ``lifsha_boot`` default ``side=7`` instead of 17
+     - no figure
+     - the tracking fit stops on ``sampled capacitance -67.4597 pF is out of range``;
+       the on-resistance runs from 170 ohm at 0.55 V to 8.05 kohm at 1.25 V
+   * - ``xm0`` at 60 um instead of 120 um
+     - 64.78
+     - slew 0.0187 V/ns, settle_error_uv 1101; 79.29 dB at ss_hot
+   * - ``xm0`` at 40 um instead of 120 um (kept)
+     - 45.13
+     - slew 0.0137 V/ns, settle_error_uv 12388, fit_residual_uv 446
+
+A dropped digit in the switch width raises the on-resistance tenfold but keeps
+it nearly straight. Its odd part cancels between the two halves and its even
+part stays under an ohm, so the model does not move. A dropped digit in the
+bootstrap capacitor leaves too little boost at high input (8 kohm at 1.25 V),
+and the tracking fit stops, which is no catch. The half-width tail stays just
+above the limit at ss_cold, the worse of the two corners it was run at. The
+40 um tail is kept.
+
+The kept patch at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the patched copy's root::
+
+    signoff sim signoff/lifsha.toml model_long --corner CORNER
+
+and, for the clean figures, the same command in the project itself. Every fit
+ran to its end at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_long_db clean
+     - sfdr_long_db patched
+     - slew_v_per_ns clean
+     - slew_v_per_ns patched
+     - settle_error_uv clean
+     - settle_error_uv patched
+   * - tt
+     - 87.84
+     - 74.70
+     - 0.0635
+     - 0.0288
+     - 10.4
+     - 352
+   * - ss_cold
+     - 88.71
+     - 45.13
+     - 0.0261
+     - 0.0137
+     - 79.9
+     - 12388
+   * - ss_hot
+     - 87.32
+     - 56.15
+     - 0.0292
+     - 0.0217
+     - 30.4
+     - 4374
+   * - ff_hot
+     - 86.61
+     - 85.35
+     - 0.1081
+     - 0.0487
+     - 3.6
+     - 4.2
+
+The slip bites hardest at the slow corners, where the patched hold slews
+slowest. ``model_sfdr_long`` fails at ss_cold and ss_hot, so the fault entry is
+caught.
+
+What it does to the transistor rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the patched copy's root and from the project itself, with the same decks::
+
+    signoff sim signoff/lifsha.toml sfdr --corner ss_cold
+    signoff sim signoff/lifsha.toml track --corner ss_cold
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at ss_cold
+     - clean
+     - patched
+   * - ``sfdr.sfdr_db``
+     - 81.78
+     - 34.89
+   * - ``sfdr.sndr_db``
+     - 72.65
+     - 33.91
+   * - ``track.boot_ron_max_ohm``
+     - 40.98
+     - 40.98
+   * - ``track.flip_ron_max_ohm``
+     - 101.81
+     - 101.81
+   * - ``track.track_err_mv``
+     - 5.31
+     - 5.31
+
+The transistor record fails ``sfdr`` by a wider margin than the model fails
+``model_sfdr_long``. The stair polynomial's residual of 446 uV at ss_cold shows
+that a fifth-order fit does not follow the shortfall near full scale; we have
+not checked how much of the 10 dB between the two records that accounts for.
+The track bench has no amplifier, and its figures do not move.
+
+Conclusion
+~~~~~~~~~~
+
+The 40 um tail brings the model's long record to 45.1 dB at ss_cold and
+56.2 dB at ss_hot, below the 64 dB of ``model_sfdr_long``, with every fit
+complete. It stays above the limit at tt and ff_hot. The entry
+narrow_tail_model is the fault that the model catches, and small_boot_cap_model
+stays a listed miss.
 
 The floor of the transistor record
 ----------------------------------
