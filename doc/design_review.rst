@@ -237,10 +237,10 @@ otherwise.
      - costs margin
      - The model takes an input-dependent tracking time constant from the input
        switch's on-resistance, simulated over the input range at each corner.
-     - ``model`` at every corner (model_sfdr_long); the planted fault
+     - ``model_long`` at every corner (model_sfdr_long); the planted fault
        ``tests/faults/small_boot_cap.patch`` (a third of the bootstrap capacitor)
        must fail model_sfdr_long, and ``runs/faults.rst`` records what it does to the
-       transistor sfdr row.
+       transistor sfdr row. It does not fail it, see TR5.
    * - DR16
      - The model's seeded noise over a 64-sample record puts its SFDR near 73 dB,
        against 84 dB for the noiseless transistor transient.
@@ -250,3 +250,67 @@ otherwise.
        sampling edge; with the sfdr deck's breakpoints the transient reads 106.2 dB
        at tt, which makes the noiseless comparison matter more.
      - ``model`` at tt (model_agreement).
+
+Review of the built design
+--------------------------
+
+The design with every part of the specification built was read as netlists, layout
+table, model, logic and flow, and as waveforms and logs from a clean-clone CI run that
+took 101 minutes and 530 CPU minutes on 8 cores. TR3 to TR5 are the findings that
+concern CI time, the model and the planted faults. The revised plan was then read by
+one reviewer who had no part in it, and TR-R4 and TR-R5 are the findings of that
+reading that concern the same parts. The findings on noise and power (TR1, TR2, TR6,
+TR7, TR-R1 to TR-R3) are not covered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - TR3
+     - CI took 101 of its 120 minutes. The extracted amplifier has a device a finger
+       (511 lines), the breakpoints through the sampling edge cost every sfdr run 19%,
+       and the fault on model_sfdr_long reran the 28-minute transistor record.
+     - blocks
+     - The benches simulate the project's own extraction with parallel fingers
+       merged (146 lines, ``runs/extraction.rst``), the breakpoints stay only in the
+       model's record, the model bench is split into ``model`` at tt and
+       ``model_long`` at every corner, settle and pd lost the spans that carried
+       nothing, and make test prints each bench's CPU time and the whole run's.
+     - The CI log; ``runs/ci_time.rst``.
+   * - TR4
+     - The model's gap was read on a record at reltol 1e-3, whose third harmonic
+       moved by 3 dB with the placement of the breakpoints.
+     - blocks
+     - The record runs at reltol 1e-4 with the breakpoints. The model's tracking lag
+       is fitted from input ramps at two slopes, and its static fit from a stair at
+       the record's clock with the memory of the previous hold.
+     - ``model`` at tt (model_agreement); ``runs/attempts.rst``, attempts 6 to 8.
+   * - TR5
+     - A third of the bootstrap capacitor still bootstraps well, so no model row
+       falls below 64 dB.
+     - blocks verification
+     - The case stays as a listed miss. A second slip was added, the tail source
+       drawn at the input pair's 40 um, which the stair fit carries to the model.
+     - ``model_long`` under ``tests/faults/narrow_tail.patch``; ``runs/faults.rst``.
+   * - TR-R4
+     - A bypassed bootstrap in lifsha_boot would open the hold loop through the flip
+       switches and stop the fits, and a crash is no catch.
+     - blocks verification
+     - Candidates in lifsha_boot's default sizes and in the amplifier were tried at
+       ss_cold first. A switch width of 3 um stayed at 88.7 dB, a Cboot side of 7 um
+       stopped the tracking fit, and the tail at 40 um gave 45.1 dB with every fit
+       complete.
+     - ``runs/faults.rst``.
+   * - TR-R5
+     - Magic writes a merged device as M=N, which gives it one finger's mismatch.
+     - minor
+     - Each merged transistor keeps its finger width with mult beside m. Node
+       capacitance equals Magic's per-finger netlist on o1, o2, the outputs, the
+       drains and the inputs; over 20 samples at tt the offset sigma reads 4.80 mV
+       against 4.28 mV, within what 20 samples resolve, and 12.9 mV with m alone.
+     - settle (offset, settle_mismatch); ``runs/extraction.rst``.

@@ -100,3 +100,68 @@ Two spans were tried and kept as they were:
   sampling-edge breakpoints), the 64 holds after two to eight warm-up holds give an
   SNDR of 101.7, 102.3, 103.9, 104.7, 105.3, 105.7 and 105.9 dB, so the start-up
   transient is still visible after five holds, and eight stay.
+
+The amplifier with its fingers merged
+-------------------------------------
+
+The benches now simulate the project's own extraction of the drawn core, with
+parallel fingers merged and each merged transistor given mult beside m
+(``runs/extraction.rst``). It has 146 device lines against Magic's 511 a finger, and
+the same capacitance on every node to the last digit printed. On the same decks the
+small-signal figures agree to every digit. The 20-sample figures at tt move within
+what 20 samples resolve: the offset sigma reads 4.80 mV against 4.28 mV, and a sigma
+estimated from 20 samples carries a standard error of about 16%, so 0.7 mV either way.
+A single run costs 40 to 60% less CPU time on it (settle at ss_cold 134 s against
+64 s, pm 41 s against 16 s, func 176 s against 104 s).
+
+The sampling-edge breakpoints only in the model's record
+--------------------------------------------------------
+
+The six breakpoint sources now sit only in ``model/record.sp``, the transistor record
+that the model is compared with, and ``benches/sfdr.sp`` runs without them. Without
+them the SFDR reads the simulator's floor at the sampling edge, spread over every bin,
+and so it moves by a few dB with anything that moves the time points, the netlist
+included. It stays far above the 64 dB limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - with the breakpoints, per-finger netlist, dB
+     - without, per-finger, dB
+     - without, merged, dB
+     - CPU without, per-finger and merged, s
+   * - tt
+     - 106.2
+     - 89.4
+     - 91.5
+     - 719, 453
+   * - ss_cold
+     - 97.1
+     - 81.8
+     - 79.3
+     - 728, 498
+   * - ss_hot
+     - 91.8
+     - 92.7
+     - 90.6
+     - 697, 453
+   * - ff_hot
+     - 107.7
+     - 85.6
+     - 89.2
+     - 734, 469
+
+The first column is from the clean-clone CI run at commit 9953719, the others from
+``signoff sim signoff/lifsha.toml sfdr --samples 0`` on each netlist at the commit of
+this change.
+
+The model bench split
+---------------------
+
+``model`` runs at tt, where its two locked rows are: the block simulations, the
+transistor record at reltol 1e-4 with the breakpoints, and the model on both records.
+``model_long`` runs at every corner for model_sfdr_long and repeats only the block
+simulations and the model, so the planted faults on that row no longer rerun the
+transistor record. The block simulations (the lag ramps, the stair and the noise run)
+now start side by side, and beside the record at tt.
