@@ -141,6 +141,40 @@ The clean record's largest bins are the fifth and third harmonics (-97.1 and
 between -84 and -86 dBc, with no low-order harmonic standing out, and it stays 20 dB
 above the row's 64 dB.
 
+With the lag fit
+~~~~~~~~~~~~~~~~
+
+The figures above come from the model as it was, whose tracking time constant was the
+on-resistance table times the sampled capacitance. The model now takes its tracking
+lag from input ramps through each level (``model/lag.sp``), and the amplifier is the
+merged extraction. We ran the patched copy again at every corner::
+
+    signoff sim signoff/lifsha.toml model_long --samples 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_long_db clean
+     - sfdr_long_db patched
+   * - tt
+     - 87.84
+     - 87.84
+   * - ss_cold
+     - 88.71
+     - 80.76
+   * - ss_hot
+     - 87.32
+     - 82.27
+   * - ff_hot
+     - 86.61
+     - 86.61
+
+At ss_cold the patched lag runs from 195 ps at mid-scale to 206 ps at the ends of the
+range, against 112.5 to 112.8 ps clean (read from the narrow-tail run below, whose lag
+deck has no amplifier in it). That curvature takes the long record down by about as
+much as the on-resistance table did, and it stays far above 64 dB.
+
 Conclusion
 ~~~~~~~~~~
 
@@ -308,6 +342,14 @@ The transistor record fails ``sfdr`` by a wider margin than the model fails
 that a fifth-order fit does not follow the shortfall near full scale; we have
 not checked how much of the 10 dB between the two records that accounts for.
 The track bench has no amplifier, and its figures do not move.
+
+With the lag fit and the merged amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The candidates above ran on the model with the on-resistance table and on Magic's
+per-finger extraction. With the model's lag fit and stair at the record's clock, and
+the merged extraction, the patched copy at ss_cold gives ``sfdr_long_db = 50.79``
+(slew 0.0178 V/ns, settle_error_uv 36854), from the same command.
 
 Conclusion
 ~~~~~~~~~~
