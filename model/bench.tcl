@@ -8,6 +8,7 @@ namespace eval bench {
     variable sfdrHz 4.53125e6
     variable warmup 8
     variable holds 64
+    variable parts 2            ;# the transistor record runs in parts side by side
     variable longHolds 4096
     variable longBin 1857       ;# odd, so coprime with 4096
     variable noiseSeed 1
@@ -70,8 +71,8 @@ proc bench::expand {path cells {depth 0}} {
     return $out
 }
 
-# A run is started and then finished, so that the block simulations and the transistor
-# record run side by side
+# A run is started and then finished, so that the parts of the transistor record run
+# beside the block simulations
 proc bench::start {name path {options {}}} {
     set folder [file join [setting SIGNOFF_DIR] $name]
     file mkdir $folder
@@ -247,20 +248,45 @@ proc bench::model {parameters name frequency count noise} {
 
 # TRANSISTOR RECORD
 
+# Part k starts 32k cycles into the record, its input advanced by the phase of those
+# cycles, and gives its 32 holds after a warm-up of its own
+proc bench::startRecord {} {
+    variable sfdrHz
+    variable holds
+    variable parts
+    variable accurate
+    set runs {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set shift [expr {$part * $holds / $parts * 100e-9}]
+        set phase [expr {360.0 * $sfdrHz * $shift}]
+        lappend runs [start record$part model/record.sp \
+            [list {*}$accurate ".param phase=$phase"]]
+    }
+    return $runs
+}
+
 proc bench::transistorRecord {started} {
     variable warmup
     variable holds
-    set run [finish $started]
-    wave::figure record_cpu_s [cpuSeconds $run]
-    set data [wave::load [file join [dict get $run folder] sfdr.dat]]
-    set values [lmap hold [wave::holds $data] {lindex $hold 1}]
-    if {[llength $values] < $warmup + $holds} {
-        error "transistor record has [llength $values] holds, need [expr {$warmup + $holds}]"
+    variable parts
+    set count [expr {$holds / $parts}]
+    set values {}
+    set seconds 0.0
+    foreach part $started {
+        set run [finish $part]
+        set seconds [expr {$seconds + [cpuSeconds $run]}]
+        set data [wave::load [file join [dict get $run folder] sfdr.dat]]
+        set held [lmap hold [wave::holds $data] {lindex $hold 1}]
+        if {[llength $held] < $warmup + $count} {
+            error "transistor record part [dict get $run folder] has [llength $held] holds,\
+                need [expr {$warmup + $count}]"
+        }
+        lappend values {*}[lrange $held $warmup [expr {$warmup + $count - 1}]]
     }
-    return [lrange $values $warmup [expr {$warmup + $holds - 1}]]
+    wave::figure record_cpu_s $seconds
+    return $values
 }
 
-# Third harmonic against the fundamental, in phase with a static transfer and in quadrature
 proc bench::thirdHarmonic {prefix values} {
     set split [spectrum::thirdHarmonic $values]
     wave::figure ${prefix}hd3_inphase [dict get $split inphase]
@@ -272,16 +298,14 @@ proc bench::thirdHarmonic {prefix values} {
 proc bench::main {} {
     variable long
     if {!$long} {
-        set record [bench::start record model/record.sp $bench::accurate]
+        set record [bench::startRecord]
     }
 
     # PARAMETERS AT THE CORNER
-    # The three block simulations run side by side
-    set lag [bench::start lag model/lag.sp $bench::accurate]
-    set stair [bench::start stair model/stair.sp $bench::accurate]
-    set noise [bench::start noise benches/noise.sp]
-    set parameters [dict merge [bench::lagParameters $lag] [bench::stairParameters $stair] \
-        [bench::noiseParameters $noise]]
+    set parameters [bench::lagParameters [bench::start lag model/lag.sp $bench::accurate]]
+    set parameters [dict merge $parameters \
+        [bench::stairParameters [bench::start stair model/stair.sp $bench::accurate]] \
+        [bench::noiseParameters [bench::start noise benches/noise.sp]]]
     dict for {name value} $parameters {
         wave::figure $name $value
     }

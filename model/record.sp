@@ -1,10 +1,10 @@
-* model record: the sfdr input, 64 coherent holds after 8 of warm-up, with its time points pinned through the sampling edge
+* model record: a part of the sfdr record, 32 holds after 8 of warm-up, from the input phase that the bench gives, with its time points pinned through the sampling edge
 .include benches/sha_env.inc
 
 vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 vpd pds 0 0
-vinp inps 0 sin(0.9 0.35 4.53125meg)
-vinn inns 0 sin(0.9 -0.35 4.53125meg)
+vinp inps 0 sin(0.9 0.35 4.53125meg 0 0 {phase})
+vinn inns 0 sin(0.9 -0.35 4.53125meg 0 0 {phase})
 
 * SAMPLING-EDGE TIMEPOINTS
 * Breakpoints every 50 ps for 1.2 ns from the falling clock edge, past the fall of ph1e
@@ -27,7 +27,7 @@ redge6 edge6 0 1k
 .control
 set num_threads=1
 save clk outp outn
-tran 0.5n 7200n
+tran 0.5n 4000n
 let outd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames
