@@ -71,8 +71,7 @@ proc bench::expand {path cells {depth 0}} {
     return $out
 }
 
-# A run is started and then finished, so that the parts of the transistor record run
-# beside the block simulations
+# A run is started and then finished, so that runs can go side by side
 proc bench::start {name path {options {}}} {
     set folder [file join [setting SIGNOFF_DIR] $name]
     file mkdir $folder
@@ -302,10 +301,13 @@ proc bench::main {} {
     }
 
     # PARAMETERS AT THE CORNER
-    set parameters [bench::lagParameters [bench::start lag model/lag.sp $bench::accurate]]
-    set parameters [dict merge $parameters \
-        [bench::stairParameters [bench::start stair model/stair.sp $bench::accurate]] \
-        [bench::noiseParameters [bench::start noise benches/noise.sp]]]
+    # The block simulations run side by side, because a planted fault reruns this bench
+    # at only two corners at a time
+    set lag [bench::start lag model/lag.sp $bench::accurate]
+    set stair [bench::start stair model/stair.sp $bench::accurate]
+    set noise [bench::start noise benches/noise.sp]
+    set parameters [dict merge [bench::lagParameters $lag] [bench::stairParameters $stair] \
+        [bench::noiseParameters $noise]]
     dict for {name value} $parameters {
         wave::figure $name $value
     }
