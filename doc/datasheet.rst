@@ -399,13 +399,21 @@ Real-number model
 -----------------
 
 ``model/lifsha_model.sv`` describes the held sample in real numbers, in Icarus. Each
-sample takes vin - tau(vin)·dvin/dt at the hold edge, where tau(vin) is the input
-switch's on-resistance over the input range plus the source and bottom-plate switch,
-times the sampled capacitance. A fifth-order polynomial, fitted to the values read
-40 ns after the hold edge, gives the held value, and seeded sampled and amplifier noise
-is added. The ``model`` bench fits every parameter at each corner from short
-simulations of the blocks, then runs the model on the sfdr record with its noise off
-and on a 4096-point record with its noise on. Its parameters at tt:
+sample is the input at the hold edge less its slope times a tracking lag, which is a
+table over the input range plus a term that grows with the square of the slope. A
+fifth-order polynomial, fitted to the values read 40 ns after the hold edge, gives
+the held value, the hold keeps a small share of the previous held value, and seeded
+sampled and amplifier noise is added. Slewing and one time constant give the held
+value in a hold that has not settled.
+
+The parameters are fitted at each corner from short simulations of the blocks, all at
+reltol 1e-4. ``model/lag.sp`` ramps the input switches and the sampler through 15
+levels at two slopes, ``model/stair.sp`` holds 9 levels twice each on the whole SHA and
+then two full-scale steps, and ``benches/noise.sp`` gives the noise. The ``model``
+bench then runs the model on the sfdr record with its noise off, against the
+transistor record of the same input at reltol 1e-4 with breakpoints through the
+sampling edge, and on a 4096-point record with its noise on. ``model_long`` repeats
+the fits and the 4096-point record at every corner. Parameters at tt:
 
 .. list-table::
    :header-rows: 1
@@ -414,20 +422,23 @@ and on a 4096-point record with its noise on. Its parameters at tt:
    * - parameter
      - tt
      - name in the bench
-   * - input switch on-resistance, 0.55 to 1.25 V
-     - 31.2 to 34.4 ohm
-     - ron_*mv_ohm
-   * - sampled capacitance
-     - 2.27 pF
-     - csample_pf
+   * - tracking lag, 0.55 to 1.25 V
+     - -43.04 to -42.80 ps
+     - tau_*mv_ps
+   * - lag growth with the slope squared
+     - 1151 ps per (V/ns)²
+     - lag_slope_ps_ns2_per_v2
    * - gain a1
      - 0.71405
      - a1
    * - third-order term
-     - -2.0e-5 /V²
+     - -1.38e-5 /V²
      - a3_per_v2
+   * - memory of the previous hold
+     - -2.74 uV/V
+     - memory_uv_per_v
    * - slew rate, differential
-     - 0.063 V/ns
+     - 0.064 V/ns
      - slew_v_per_ns
    * - settling time constant
      - 2.14 ns
@@ -436,8 +447,7 @@ and on a 4096-point record with its noise on. Its parameters at tt:
      - 56 uV, 218 uV rms
      - ktc_noise_uv, amp_noise_uv
 
-These come from the ``model`` bench at tt in the run named under Performance. The fits
-run at reltol 1e-4, the bench's transistor record at the configuration's 1e-3.
+These figures come from the ``model`` bench at tt in the run named under Performance.
 
 Logic
 -----

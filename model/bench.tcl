@@ -8,7 +8,8 @@ namespace eval bench {
     variable sfdrHz 4.53125e6
     variable warmup 8
     variable holds 64
-    variable parts 2            ;# the transistor record runs in parts side by side
+    variable parts 4            ;# the transistor record runs in parts side by side
+    variable lagLevels 8        ;# input levels of model/lag.sp, each ramped at two slopes
     variable longHolds 4096
     variable longBin 1857       ;# odd, so coprime with 4096
     variable noiseSeed 1
@@ -127,15 +128,16 @@ proc bench::lagParameters {started} {
     set run [finish $started]
     set data [wave::load [file join [dict get $run folder] lag.dat]]
     set edges [dict get [wave::edges $data] falling]
-    if {[llength $edges] != 62} {
-        error "lag run has [llength $edges] hold edges, need 62"
+    set count [expr {2 * $bench::lagLevels}]
+    if {[llength $edges] != 2 + 2 * $count} {
+        error "lag run has [llength $edges] hold edges, need [expr {2 + 2 * $count}]"
     }
     set tables {}
     set slopes {}
-    foreach first {2 32} {
+    foreach first [list 2 [expr {2 + $count}]] {
         set holds {}
         set steepness 0.0
-        foreach edge [lrange $edges $first [expr {$first + 29}]] {
+        foreach edge [lrange $edges $first [expr {$first + $count - 1}]] {
             set level [wave::at $data ind [expr {$edge + 40e-9}]]
             set slope [expr {([wave::at $data ind $edge] - [wave::at $data ind [expr {$edge - 5e-9}]]) / 5e-9}]
             lappend holds [list $level $slope [wave::at $data held [expr {$edge + 40e-9}]]]
@@ -144,7 +146,7 @@ proc bench::lagParameters {started} {
         lappend tables [fit::lagTable $holds 0.9]
 
         # A side's slope in V/ns is half the differential one
-        lappend slopes [expr {$steepness / 30 / 2 * 1e-9}]
+        lappend slopes [expr {$steepness / $count / 2 * 1e-9}]
     }
     lassign $tables steep gentle
     lassign $slopes steepSlope gentleSlope
@@ -247,8 +249,8 @@ proc bench::model {parameters name frequency count noise} {
 
 # TRANSISTOR RECORD
 
-# Part k starts 32k cycles into the record, its input advanced by the phase of those
-# cycles, and gives its 32 holds after a warm-up of its own
+# Part k starts 16k cycles into the record, its input advanced by the phase of those
+# cycles, and gives its 16 holds after a warm-up of its own
 proc bench::startRecord {} {
     variable sfdrHz
     variable holds

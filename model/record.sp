@@ -1,4 +1,4 @@
-* model record: a part of the sfdr record, 32 holds after 8 of warm-up, from the input phase that the bench gives, with its time points pinned through the sampling edge
+* model record: a part of the sfdr record, 16 holds after 8 of warm-up, from the input phase that the bench gives, with its time points pinned through the sampling edge
 .include benches/sha_env.inc
 
 vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
@@ -27,7 +27,7 @@ redge6 edge6 0 1k
 .control
 set num_threads=1
 save clk outp outn
-tran 0.5n 4000n
+tran 0.5n 2400n
 let outd = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -89,17 +89,21 @@ something: after three holds at zero the held value still reads 19 uV and the er
 0.0801 mV, after five 6.4 uV and 0.0986 mV, after six 2.4 uV and 0.1019 mV, against
 0.1038 mV after eight. We kept six, which moves the error by 2%.
 
-Two spans were tried and kept as they were:
+wake's 1 us of power-down before each release is now 300 ns. The run starts from the
+operating point with pd high, and three clock cycles let the phases and the logic
+settle into power-down. On the per-finger netlist at ss_hot (``wake``), wake_up stays
+715.1 ns at 1 us and at 300 ns, and the common mode at the first marked hold moves by
+0.01, 0.00, 0.19 and 0.76 mV on the four release phases. We first took that for a node
+still moving in power-down and kept 1 us. The clean-clone CI run on the merged netlist
+then showed the same figure moving by 0.53, 0.00, 0.19 and 0.70 mV between the two
+netlists at 1 us, so the first marked hold, which falls while the common-mode loop is
+still recovering, carries that much of the simulator's path whatever the span. The
+worst release moves from 10.28 to 10.08 mV, against the 15 mV limit.
 
-- wake's 1 us of power-down before each release. With 300 ns (``wake`` at ss_hot)
-  wake_up stays 715.1 ns, but the common mode at the first marked hold moves from
-  6.50 to 7.26 mV on the release 75 ns after a clock edge and from 10.28 to 10.08 mV
-  on the worst one. Some node is still moving in power-down, so the span is not empty,
-  and the bench keeps 1 us.
-- the warm-up of the transistor record. From one record at tt (reltol 1e-4, with the
-  sampling-edge breakpoints), the 64 holds after two to eight warm-up holds give an
-  SNDR of 101.7, 102.3, 103.9, 104.7, 105.3, 105.7 and 105.9 dB, so the start-up
-  transient is still visible after five holds, and eight stay.
+The warm-up of the transistor record stays at eight holds. From one record at tt
+(reltol 1e-4, with the sampling-edge breakpoints), the 64 holds after two to eight
+warm-up holds give an SNDR of 101.7, 102.3, 103.9, 104.7, 105.3, 105.7 and 105.9 dB,
+so the start-up transient is still visible after five holds.
 
 The amplifier with its fingers merged
 -------------------------------------

@@ -108,9 +108,9 @@ set key top left
 plot $curves}]
 
     # WAKE-UP
-    # The latest of the four release phases; release 1.075 us
+    # The latest of the four release phases; release 375 ns
     set data [runData $spec wake $wakeCorner wake3.dat]
-    set release 1.075e-6
+    set release 3.75e-7
     set rows {}
     foreach t [wave::scale $data] outd [wave::column $data outd] cm [wave::column $data cmerror] \
             ready [wave::column $data ready] clock [wave::column $data clk] {

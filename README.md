@@ -16,7 +16,7 @@ right-half-plane zero at no extra current. The local common-mode loads of stages
 a fifth-scale replica of the output stage. Every block is hand-written SPICE on
 nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd cells. The
 amplifier core is drawn by a Magic Tcl script, and every row below runs on its
-extracted netlist.
+extracted netlist, with parallel fingers merged (`runs/extraction.rst`).
 
 ![The drawn amplifier core](doc/lifsha_amp_layout.png)
 
@@ -59,7 +59,7 @@ every full-SHA bench. The power-down and wake-up sequence is in `doc/datasheet.r
 
 Figures from `signoff run signoff/lifsha.toml` in the clean-clone run of `.ci/run`
 recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold, ss_hot and ff_hot,
-with lifsha_amp as its extracted layout (capacitance only), lifsha_ctrl as its
+with lifsha_amp as its extracted layout (capacitance only, fingers merged), lifsha_ctrl as its
 synthesised cells and the other blocks as their schematics. Mismatch rows are over 20
 fixed-seed samples at tt. The block rows do not involve the amplifier, and the model,
 logic and flow rows name their own source.
@@ -116,12 +116,13 @@ the ranges (fast and hot at 1.62 V, passives against transistors) with
 ## Use
 
 ```
-make layout      # draws the amplifier core, build/gds/lifsha_amp.gds
+make layout      # draws the amplifier core, build/gds/lifsha_amp.gds, and extracts it with
+                 # parallel fingers merged, build/extracted_merged/lifsha_amp.spice
 make ctrl        # synthesises lifsha_ctrl, build/spice/lifsha_ctrl.spice for the benches
 make sim         # func and sfdr at typical, with their figures
 make flow        # lifsha_ctrl through the stock OpenROAD flow, with its slacks
 make test        # layout, logic netlist, unit tests, signoff run on every configuration,
-                 # pending list, bench times
+                 # pending list, CPU time of every bench and of the whole run
 make layout-png  # doc/lifsha_amp_layout.png from the built GDS
 make plots       # the datasheet's curves from the last signoff run (needs gnuplot)
 ```
