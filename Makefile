@@ -28,7 +28,7 @@ layout-png: layout
 # that the datasheet names
 SPEC_DIR ?= build/signoff/lifsha/spec
 SETTLE_CORNER ?= ss_cold
-SFDR_CORNER ?= ss_hot
+SFDR_CORNER ?= ss_cold
 WAKE_CORNER ?= ss_hot
 
 plots:

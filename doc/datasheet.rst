@@ -146,7 +146,7 @@ power-down, so the next stage can take every capture while ready is high.
    * - first hold marked by ready, read 40 ns after its edge
      - 665 to 715 ns
    * - output common mode at that hold
-     - within 10.3 mV of vcm
+     - within 10.0 mV of vcm
 
 An extra hold edge from a metastable synchroniser delays ready by one clock period,
 100 ns. ready never marks a hold outside 0.5 mV of the settled value (``wake`` fails
@@ -173,10 +173,11 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
-clean-clone run of ``.ci/run`` at commit 9953719, the worst over the corners tt,
+clean-clone run of ``.ci/run`` at commit cb8c78f, the worst over the corners tt,
 ss_cold, ss_hot and ff_hot unless the row names one corner.
 Source says which netlist the figure comes from: the drawn amplifier core extracted
-with its capacitances and the other blocks as schematics ("extracted amplifier"), the
+with its capacitances, parallel fingers merged, and the other blocks as schematics
+("extracted amplifier"), the
 schematics alone ("schematic"), or the real-number model ("model"). lifsha_ctrl is
 simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
 
@@ -198,19 +199,19 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - func
    * - settle (error at 40 ns)
      - at most 0.5 mV
-     - 0.104 mV
+     - 0.102 mV
      - ss_cold
      - extracted amplifier
      - settle
    * - settle_mismatch
      - at most 0.5 mV
-     - 0.098 mV
+     - 0.052 mV
      - tt, 20 samples
      - extracted amplifier
      - settle
    * - offset (sigma, reported only)
      - none
-     - 4.28 mV
+     - 4.80 mV
      - tt, 20 samples
      - extracted amplifier
      - settle
@@ -234,13 +235,13 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - startup
    * - sfdr
      - at least 64 dB
-     - 91.8 dB
-     - ss_hot
+     - 79.3 dB
+     - ss_cold
      - extracted amplifier
      - sfdr
    * - sfdr_stretch (tt)
      - at least 70 dB
-     - 106.2 dB
+     - 91.5 dB
      - tt
      - extracted amplifier
      - sfdr
@@ -252,7 +253,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - wake
    * - wake_common_mode (at that hold)
      - at most 15 mV
-     - 10.3 mV
+     - 10.0 mV
      - ss_hot
      - extracted amplifier
      - wake
@@ -276,7 +277,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - noise
    * - output_cm (held common mode)
      - at most 15 mV
-     - 12.9 mV
+     - 12.8 mV
      - ss_cold
      - extracted amplifier
      - func
@@ -288,7 +289,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - pm
    * - load_conductance_mismatch
      - above 0
-     - 22.8 uS
+     - 21.7 uS
      - tt, 20 samples
      - extracted amplifier
      - pm
@@ -330,7 +331,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - track
    * - model_agreement (tt)
      - at most 3 dB
-     - 5.13 dB, not met (best 3.33 dB)
+     - 1.06 dB
      - tt
      - model and extracted amplifier
      - model
@@ -388,12 +389,14 @@ the hold edge, overshoots by 1.1 mV near 28 ns, and settles linearly from there,
 .. image:: lifsha_spectrum.png
    :alt: 64-point spectra of the sfdr record
 
-The 64-hold spectra of ``sfdr`` at tt and at ss_hot, the worst corner. At ss_hot the
-third harmonic stands at -91.8 dBc, almost all of it in phase with the signal, so it
-comes from the static transfer of the sampler and amplifier. At tt the largest bin is
-the third harmonic at -106.2 dBc. The deck places breakpoints through the sampling
-edge. Without them the records had a numerical floor near -90 dBc spread over every
-bin (``doc/failures.rst``).
+The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. The deck runs
+at the configuration's reltol 1e-3 with no breakpoints through the sampling edge, so
+what both records show is the simulator's floor, a timing error at the edge spread over
+every bin, its largest bin at -79.3 dBc at ss_cold and -91.5 dBc at tt, and no harmonic
+of the circuit stands out
+(``doc/failures.rst``). The circuit's own distortion is read on the model bench's
+transistor record at reltol 1e-4 with the breakpoints: 107.7 dB at tt, with the third
+harmonic as its largest bin (model_agreement).
 
 Real-number model
 -----------------
@@ -412,7 +415,9 @@ levels at two slopes, ``model/stair.sp`` holds 9 levels twice each on the whole 
 then two full-scale steps, and ``benches/noise.sp`` gives the noise. The ``model``
 bench then runs the model on the sfdr record with its noise off, against the
 transistor record of the same input at reltol 1e-4 with breakpoints through the
-sampling edge, and on a 4096-point record with its noise on. ``model_long`` repeats
+sampling edge, and on a 4096-point record with its noise on. The transistor record runs
+as four parts side by side, each of 16 holds after 8 warm-up holds of its own, with
+its input advanced by the phase of the cycles before it. ``model_long`` repeats
 the fits and the 4096-point record at every corner. Parameters at tt:
 
 .. list-table::
@@ -423,10 +428,10 @@ the fits and the 4096-point record at every corner. Parameters at tt:
      - tt
      - name in the bench
    * - tracking lag, 0.55 to 1.25 V
-     - -43.04 to -42.80 ps
+     - -43.02 to -42.83 ps
      - tau_*mv_ps
    * - lag growth with the slope squared
-     - 1151 ps per (V/ns)²
+     - 1324 ps per (V/ns)²
      - lag_slope_ps_ns2_per_v2
    * - gain a1
      - 0.71405
@@ -495,12 +500,9 @@ Known limits
 - The noise estimate is 259 uV rms at ff_hot against the specification's 250 uV, with
   stage 1 carrying most of it. The one variant that met it drew 4.18 mW, over the power
   limit (``runs/attempts.rst``).
-- The model's SFDR on the 64-hold record is not within 3 dB of the transistors' at tt:
-  111.3 dB against 106.2 dB, a gap of 5.13 dB. With the transistor record at reltol
-  1e-4 the gap is 3.33 dB. The model's third harmonic is short both in its static part
-  and in its tracking part (``runs/attempts.rst``).
 - The planted slip of a third of the input switch's bootstrap capacitor is not caught
-  by the model's long-record row: both the model (79.8 dB) and the transistors
-  (84.1 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it
+  by the model's long-record row: both the model (80.8 dB) and the transistors
+  (84.1 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it,
+  and the model catches the tail source drawn at a third of its width
   (``runs/faults.rst``).
 - During a slow supply ramp with pd low, ready can rise before the supply is in range.

@@ -9,7 +9,7 @@ namespace eval bench {
     variable warmup 8
     variable holds 64
     variable parts 4            ;# the transistor record runs in parts side by side
-    variable lagLevels 8        ;# input levels of model/lag.sp, each ramped at two slopes
+    variable lagLevels 15       ;# input levels of model/lag.sp, each ramped at two slopes
     variable longHolds 4096
     variable longBin 1857       ;# odd, so coprime with 4096
     variable noiseSeed 1

@@ -67,29 +67,29 @@ logic and flow rows name their own source.
 | row | limit | worst | where | source | bench |
 |---|---|---|---|---|---|
 | function (held gain) | 0.7071 to 0.7214 | 0.71401 to 0.71415 | ff_hot to ss_cold | extracted amplifier | func |
-| settle (error at 40 ns) | at most 0.5 mV | 0.104 mV | ss_cold | extracted amplifier | settle |
-| settle_mismatch | at most 0.5 mV | 0.098 mV | tt, 20 samples | extracted amplifier | settle |
-| offset (sigma, reported only) | none | 4.28 mV | tt, 20 samples | extracted amplifier | settle |
+| settle (error at 40 ns) | at most 0.5 mV | 0.102 mV | ss_cold | extracted amplifier | settle |
+| settle_mismatch | at most 0.5 mV | 0.052 mV | tt, 20 samples | extracted amplifier | settle |
+| offset (sigma, reported only) | none | 4.80 mV | tt, 20 samples | extracted amplifier | settle |
 | phase_margin (worse of the input and output breaks) | at least 55 deg | 60.1 deg | ff_hot | extracted amplifier | pm |
 | cm_phase_margin | at least 45 deg | 99.9 deg | ss_hot | extracted amplifier | pm |
 | bias_start | at most 500 ns | 152 ns | ss_cold | schematic | startup |
-| sfdr | at least 64 dB | 91.8 dB | ss_hot | extracted amplifier | sfdr |
-| sfdr_stretch (tt) | at least 70 dB | 106.2 dB | tt | extracted amplifier | sfdr |
+| sfdr | at least 64 dB | 79.3 dB | ss_cold | extracted amplifier | sfdr |
+| sfdr_stretch (tt) | at least 70 dB | 91.5 dB | tt | extracted amplifier | sfdr |
 | wake_up (to the first hold marked by ready, latest of four release phases) | at most 1000 ns | 715 ns | ss_cold, ss_hot | extracted amplifier | wake |
-| wake_common_mode (at that hold) | at most 15 mV | 10.3 mV | ss_hot | extracted amplifier | wake |
+| wake_common_mode (at that hold) | at most 15 mV | 10.0 mV | ss_hot | extracted amplifier | wake |
 | pd_current | at most 1 uA | 0.018 uA | ff_hot | extracted amplifier | pd |
 | power (tt) | at most 4.0 mW | 3.96 mW | tt | extracted amplifier | power |
 | noise (estimate) | at most 250 uV | 259 uV, not met (`runs/attempts.rst`) | ff_hot | extracted amplifier | noise |
-| output_cm (held common mode) | at most 15 mV | 12.9 mV | ss_cold | extracted amplifier | func |
+| output_cm (held common mode) | at most 15 mV | 12.8 mV | ss_cold | extracted amplifier | func |
 | load_conductance (o1 and o2) | above 0 | 18.9 uS | ss_hot | extracted amplifier | pm |
-| load_conductance_mismatch | above 0 | 22.8 uS | tt, 20 samples | extracted amplifier | pm |
+| load_conductance_mismatch | above 0 | 21.7 uS | tt, 20 samples | extracted amplifier | pm |
 | capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.231 mV | ff_hot | extracted amplifier | capture |
 | capture_lead | at least 0.5 ns | 0.73 ns | ff_hot | schematic | phases |
 | phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | schematic | phases |
 | phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | schematic | phases |
 | boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | schematic | track |
 | flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
-| model_agreement (tt) | at most 3 dB | 5.13 dB, not met (best 3.33 dB) | tt | model and extracted amplifier | model |
+| model_agreement (tt) | at most 3 dB | 1.06 dB | tt | model and extracted amplifier | model |
 | model_sndr (tt, stretch) | at least 60 dB | 64.0 dB | tt | model | model |
 | model_sfdr_long (4096 points, with noise) | at least 64 dB | 86.6 dB | ff_hot | model | model |
 | logic_bench | 0 failures | 0 | - | RTL and model in Icarus | logic |
@@ -98,10 +98,13 @@ logic and flow rows name their own source.
 | flow_hold | at least 0 ns | 0.125 ns | slow and fast | routed lifsha_ctrl | flow |
 | flow_route | 0 violations | 0 | - | routed lifsha_ctrl | flow |
 
-The model's gap is read against the transistor record at the configuration's reltol
-1e-3. Its best figure, 3.33 dB with that record at reltol 1e-4, and the attempts are in
-`runs/attempts.rst`. The planted bootstrap-capacitor slip is caught by boot_ron but not
-by model_sfdr_long, as `runs/faults.rst` explains.
+The model's gap is read against a transistor record at reltol 1e-4 with breakpoints
+through the sampling edge, which resolves the circuit's third harmonic. The sfdr row runs
+at the configuration's 1e-3 without them and reads the simulator's floor at the sampling
+edge, far above its limit (`runs/ci_time.rst`). The model's attempts are in
+`runs/attempts.rst`. The planted slip of a third of the bootstrap capacitor is caught by
+boot_ron but not by model_sfdr_long. The tail source drawn at a third of its width is the
+slip that the model catches (`runs/faults.rst`).
 
 The drawn core is judged on its own by `signoff run signoff/lifsha_amp.toml`: zero
 DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the
