@@ -173,7 +173,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
-clean-clone run of ``.ci/run`` at commit cb8c78f, the worst over the corners tt,
+clean-clone run of ``.ci/run`` at commit 466cdd3, the worst over the corners tt,
 ss_cold, ss_hot and ff_hot unless the row names one corner.
 Source says which netlist the figure comes from: the drawn amplifier core extracted
 with its capacitances, parallel fingers merged, and the other blocks as schematics
@@ -331,7 +331,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - track
    * - model_agreement (tt)
      - at most 3 dB
-     - 1.06 dB
+     - 1.02 dB
      - tt
      - model and extracted amplifier
      - model
@@ -428,10 +428,10 @@ the fits and the 4096-point record at every corner. Parameters at tt:
      - tt
      - name in the bench
    * - tracking lag, 0.55 to 1.25 V
-     - -43.02 to -42.83 ps
+     - -43.04 to -42.80 ps
      - tau_*mv_ps
    * - lag growth with the slope squared
-     - 1324 ps per (V/ns)²
+     - 1151 ps per (V/ns)²
      - lag_slope_ps_ns2_per_v2
    * - gain a1
      - 0.71405

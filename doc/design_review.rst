@@ -279,9 +279,11 @@ TR7, TR-R1 to TR-R3) are not covered here yet.
      - The benches simulate the project's own extraction with parallel fingers
        merged (146 lines, ``runs/extraction.rst``), the breakpoints stay only in the
        model's record, the model bench is split into ``model`` at tt and
-       ``model_long`` at every corner, settle and pd lost the spans that carried
-       nothing, and make test prints each bench's CPU time and the whole run's.
-     - The CI log; ``runs/ci_time.rst``.
+       ``model_long`` at every corner, the model's transistor record runs in four
+       parts side by side, settle, pd and wake lost the spans that carried nothing,
+       and make test prints each bench's CPU time and the whole run's.
+     - The CI log; ``runs/ci_time.rst``, whose last clean-clone run took 26.7
+       minutes and 156 CPU minutes.
    * - TR4
      - The model's gap was read on a record at reltol 1e-3, whose third harmonic
        moved by 3 dB with the placement of the breakpoints.
@@ -289,7 +291,8 @@ TR7, TR-R1 to TR-R3) are not covered here yet.
      - The record runs at reltol 1e-4 with the breakpoints. The model's tracking lag
        is fitted from input ramps at two slopes, and its static fit from a stair at
        the record's clock with the memory of the previous hold.
-     - ``model`` at tt (model_agreement); ``runs/attempts.rst``, attempts 6 to 8.
+     - ``model`` at tt (model_agreement), 1.02 dB in the last CI run;
+       ``runs/attempts.rst``, attempts 6 to 8.
    * - TR5
      - A third of the bootstrap capacitor still bootstraps well, so no model row
        falls below 64 dB.
@@ -302,9 +305,9 @@ TR7, TR-R1 to TR-R3) are not covered here yet.
        switches and stop the fits, and a crash is no catch.
      - blocks verification
      - Candidates in lifsha_boot's default sizes and in the amplifier were tried at
-       ss_cold first. A switch width of 3 um stayed at 88.7 dB, a Cboot side of 7 um
-       stopped the tracking fit, and the tail at 40 um gave 45.1 dB with every fit
-       complete.
+       ss_cold first, on the model before its lag fit. A switch width of 3 um stayed
+       at 88.7 dB, a Cboot side of 7 um stopped the tracking fit, and the tail at
+       40 um gave 45.1 dB with every fit complete, 50.8 dB with the lag fit.
      - ``runs/faults.rst``.
    * - TR-R5
      - Magic writes a merged device as M=N, which gives it one finger's mismatch.

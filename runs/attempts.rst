@@ -421,3 +421,15 @@ incidental detail of the deck, not a seed. The transistors' split is no steadier
 decks: the earlier hand run of the composed sfdr deck gave -3.03e-6 and 2.60e-6
 (108.0 dB), and the bench's record on the present amplifier -3.44e-6 and 2.38e-6
 (107.58 dB).
+
+In CI
+~~~~~
+
+The bench of attempt 8 then ran in the clean-clone CI runs named in
+``runs/ci_time.rst``, on the amplifier extracted with its fingers merged
+(``runs/extraction.rst``). With the record whole, in the first run, the model read
+108.73 dB against the transistors' 107.82 dB, a gap of 0.91 dB (in phase -2.74e-6 and
+-3.18e-6, quadrature 2.42e-6 and 2.53e-6). The record now runs in four parts side by
+side to shorten CI (``runs/ci_time.rst``). In the last run the model read 108.73 dB
+against the transistors' 107.71 dB, a gap of 1.02 dB (in phase -2.74e-6 and -3.39e-6,
+quadrature 2.42e-6 and 2.33e-6).

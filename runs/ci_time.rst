@@ -168,4 +168,197 @@ transistor record at reltol 1e-4 with the breakpoints, and the model on both rec
 ``model_long`` runs at every corner for model_sfdr_long and repeats only the block
 simulations and the model, so the planted faults on that row no longer rerun the
 transistor record. The block simulations (the lag ramps, the stair and the noise run)
-now start side by side, and beside the record at tt.
+start side by side. signoff reruns a bench under a planted fault two corners at a
+time, so a fault on model_sfdr_long takes two rounds of ``model_long``, each as long
+as its longest block simulation.
+
+signoff starts the benches in the order of the rows that read them, so ``model``
+starts after the sfdr and wake runs, and its transistor record sets the end of the
+specification's checks. The record now runs as four parts side by side. Part k starts
+16k cycles into the record with its input advanced by the phase of those cycles, and
+gives its 16 holds after eight warm-up holds of its own. The first part is the first
+quarter of the whole record to the bit. The others differ from it where their
+warm-up has not died away (1.0 uV at the first hold read) and by the simulator's path
+(up to 2.5 uV in a hold). At tt on the merged netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - sfdr_db
+     - third harmonic in phase
+     - in quadrature
+     - gap_db
+     - CPU, s
+   * - whole, 72 cycles (first CI run below)
+     - 107.82
+     - -3.18e-6
+     - 2.53e-6
+     - 0.91
+     - 1047
+   * - two parts of 40 cycles (``signoff sim signoff/lifsha.toml model --corner tt``)
+     - 108.29
+     - -3.02e-6
+     - 2.38e-6
+     - 0.44
+     - 1315
+   * - four parts of 24 cycles (second CI run below)
+     - 107.71
+     - -3.39e-6
+     - 2.33e-6
+     - 1.06
+     - 809
+
+The parts move the third harmonic by 5 to 8%, about as much as two composed decks of
+the same record differ (``runs/attempts.rst``), and the gap stays far inside 3 dB. A
+trial of the lag ramps through 8 levels in place of 15 cut that deck's CPU time by
+40% but moved its slope term by 15% (1324 against 1151 ps per (V/ns)²) and was taken
+back. So was a 2 ns maximum step in the lag deck (247 s against 335 s of CPU), which
+moved the slope term by 8%.
+
+After
+-----
+
+Two clean clones of the project, each with ``../shared`` beside it, an empty HOME and
+CI=true, ran ``bash .ci/run`` on this machine with nothing else running on it in their
+last part. Both passed, with SIGNOFF OPEN for ``signoff/lifsha.toml`` (noise open, and
+the listed miss small_boot_cap_model) and SIGNOFF PASS for ``signoff/lifsha_amp.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - wall, min
+     - CPU, min
+     - specification's checks, s
+     - planted faults, s
+   * - first
+     - d745e8e
+     - 65.8
+     - 314.4
+     - 1875
+     - 1998
+   * - second
+     - cb8c78f
+     - 26.1
+     - 139.0
+     - 811
+     - 717
+   * - last
+     - 466cdd3
+     - 26.7
+     - 156.0
+     - 842
+     - 724
+
+The wall and CPU times are make test's own closing figures, and the two phases are
+signoff's. The first run had the transistor record whole, and the session's own
+simulations shared the machine with it for part of its time. Between the first and the
+second run the record went into four parts, the lag ramps into 8 levels and wake's
+power-down into 300 ns. The lag ramps alone account for the 17 CPU minutes between the
+second and the last run, and wake's span for about 4, so most of the 175 minutes between
+the first two runs is the machine: the same settle run took 2 to 4 minutes in the first
+run and 30 seconds in the second. CPU time here is what the processes were charged,
+which a loaded machine inflates, so a figure in this file holds only beside another
+taken in the same run. The last run leaves about half of the 45 minutes and of the
+300 CPU minutes free, and it is inside the 30-minute aim.
+
+Bench by bench, from make test's table in the last run. The model benches include
+their Icarus runs, and flow its OpenROAD run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU, s
+     - wall, s
+   * - model_long
+     - 4
+     - 1552
+     - 1084
+   * - model_long under narrow_tail_model
+     - 4
+     - 1375
+     - 1267
+   * - model_long under small_boot_cap_model
+     - 4
+     - 1365
+     - 1253
+   * - model
+     - 1
+     - 1307
+     - 400
+   * - sfdr
+     - 4
+     - 951
+     - 1172
+   * - settle
+     - 24
+     - 752
+     - 753
+   * - wake
+     - 4
+     - 575
+     - 579
+   * - capture
+     - 4
+     - 364
+     - 730
+   * - func
+     - 4
+     - 278
+     - 278
+   * - pm
+     - 24
+     - 238
+     - 375
+   * - track
+     - 4
+     - 108
+     - 175
+   * - phases
+     - 4
+     - 95
+     - 167
+   * - track under small_boot_cap_switch
+     - 4
+     - 93
+     - 162
+   * - flow
+     - 1
+     - 62
+     - 87
+   * - power
+     - 1
+     - 46
+     - 74
+   * - pm under gmf_same_half
+     - 4
+     - 43
+     - 86
+   * - pd
+     - 4
+     - 25
+     - 25
+   * - noise
+     - 4
+     - 14
+     - 18
+   * - startup
+     - 4
+     - 9
+     - 10
+   * - logic, and logic under ready_short
+     - 1 each
+     - under 1
+     - under 1
+   * - pm of ``signoff/lifsha_amp.toml``
+     - 4
+     - 32
+     - 34
+
+A command bench's wall time is shorter than its CPU time where its simulations run side
+by side. ``model`` and ``model_long``, with the two planted faults that rerun
+``model_long``, now take 60% of the CPU time, half of it in the faults.

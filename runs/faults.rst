@@ -349,14 +349,39 @@ With the lag fit and the merged amplifier
 The candidates above ran on the model with the on-resistance table and on Magic's
 per-finger extraction. With the model's lag fit and stair at the record's clock, and
 the merged extraction, the patched copy at ss_cold gives ``sfdr_long_db = 50.79``
-(slew 0.0178 V/ns, settle_error_uv 36854), from the same command.
+(slew 0.0178 V/ns, settle_error_uv 36854), from the same command. In the clean-clone
+CI run named in ``runs/ci_time.rst`` (last run), the fault entry narrow_tail_model
+reran ``model_long`` at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sfdr_long_db clean
+     - sfdr_long_db patched
+   * - tt
+     - 87.84
+     - 75.34
+   * - ss_cold
+     - 88.71
+     - 50.79
+   * - ss_hot
+     - 87.32
+     - 68.12
+   * - ff_hot
+     - 86.61
+     - 85.35
+
+With the new stair the slip fails model_sfdr_long at ss_cold alone, by 13 dB, and
+signoff reports the fault caught.
 
 Conclusion
 ~~~~~~~~~~
 
-The 40 um tail brings the model's long record to 45.1 dB at ss_cold and
-56.2 dB at ss_hot, below the 64 dB of ``model_sfdr_long``, with every fit
-complete. It stays above the limit at tt and ff_hot. The entry
+The 40 um tail brings the model's long record to 50.8 dB at ss_cold, below the
+64 dB of ``model_sfdr_long``, with every fit complete (45.1 dB at ss_cold and
+56.2 dB at ss_hot on the model before its lag fit). It stays above the limit at
+the other corners. The entry
 narrow_tail_model is the fault that the model catches, and small_boot_cap_model
 stays a listed miss.
 

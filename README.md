@@ -89,7 +89,7 @@ logic and flow rows name their own source.
 | phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | schematic | phases |
 | boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | schematic | track |
 | flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
-| model_agreement (tt) | at most 3 dB | 1.06 dB | tt | model and extracted amplifier | model |
+| model_agreement (tt) | at most 3 dB | 1.02 dB | tt | model and extracted amplifier | model |
 | model_sndr (tt, stretch) | at least 60 dB | 64.0 dB | tt | model | model |
 | model_sfdr_long (4096 points, with noise) | at least 64 dB | 86.6 dB | ff_hot | model | model |
 | logic_bench | 0 failures | 0 | - | RTL and model in Icarus | logic |
