@@ -346,7 +346,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - 86.6 dB
      - ff_hot
      - model
-     - model
+     - model_long
    * - logic_bench
      - 0 failures
      - 0

@@ -91,7 +91,7 @@ logic and flow rows name their own source.
 | flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
 | model_agreement (tt) | at most 3 dB | 1.02 dB | tt | model and extracted amplifier | model |
 | model_sndr (tt, stretch) | at least 60 dB | 64.0 dB | tt | model | model |
-| model_sfdr_long (4096 points, with noise) | at least 64 dB | 86.6 dB | ff_hot | model | model |
+| model_sfdr_long (4096 points, with noise) | at least 64 dB | 86.6 dB | ff_hot | model | model_long |
 | logic_bench | 0 failures | 0 | - | RTL and model in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | - | RTL and cells in Icarus | logic |
 | flow_setup | at least 0 ns | 8.74 ns | slow and fast | routed lifsha_ctrl | flow |
