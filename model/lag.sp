@@ -14,19 +14,8 @@ rclk clks clk 50
 vpd pd 0 0
 xphases vdd 0 clk pd ph1 ph1b ph1e ph1eb ph2 ph2b pdi pdib capture lifsha_phases
 
-* SAMPLING-EDGE TIMEPOINTS, as the transistor record has them
-vedge1 edge1 0 pulse(0 1m 50000p 50p 50p 50p 100n)
-vedge2 edge2 0 pulse(0 1m 50200p 50p 50p 50p 100n)
-vedge3 edge3 0 pulse(0 1m 50400p 50p 50p 50p 100n)
-vedge4 edge4 0 pulse(0 1m 50600p 50p 50p 50p 100n)
-vedge5 edge5 0 pulse(0 1m 50800p 50p 50p 50p 100n)
-vedge6 edge6 0 pulse(0 1m 51000p 50p 50p 50p 100n)
-redge1 edge1 0 1k
-redge2 edge2 0 1k
-redge3 edge3 0 1k
-redge4 edge4 0 1k
-redge5 edge5 0 1k
-redge6 edge6 0 1k
+* sampling-edge time points, as the transistor record has them
+.include model/edge_points.inc
 
 * INPUTS, 50 ohm, each a level plus a ramp in series
 * Holds 0 and 1 are at 0.9 V. Level k (k = 1 to 15) is held in holds 2k and 2k+1 at

@@ -253,8 +253,8 @@ the listed miss small_boot_cap_model) and SIGNOFF PASS for ``signoff/lifsha_amp.
      - 724
 
 The wall and CPU times are make test's own closing figures, and the two phases are
-signoff's. The first run had the transistor record whole, and the session's own
-simulations shared the machine with it for part of its time. Between the first and the
+signoff's. The first run had the transistor record whole, and other simulations on this machine
+shared it for part of its time. Between the first and the
 second run the record went into four parts, the lag ramps into 8 levels and wake's
 power-down into 300 ns. The lag ramps alone account for the 17 CPU minutes between the
 second and the last run, and wake's span for about 4, so most of the 175 minutes between
