@@ -175,6 +175,40 @@ if named > 2.5
   let stage2_uv = 1e6*sqrt(stage2)
   let stage3_uv = 1e6*sqrt(stage3)
   let switch_uv = 1e6*sqrt(switch)
+  * BY DEVICE
+  * Each amplifier device's integrated output noise, its flicker part apart (the rest
+  * is thermal: channel, gate and terminal resistances), and each current source's,
+  * cascode's and gain device's Vds above its Vdsat, and its current in uA, at the
+  * operating point. The lines
+  * are text; meas/noise.tcl sorts them and prints the smallest margin.
+  foreach d xm0 xm1a xm1b xm4p xm4n xm5p xm5n xm6p xm6n xm9p xm9n xrp xdbp xdbpc
+    let dtot = 1e6*"onoise_total.m.xota.$d[1].$pfet"
+    let dfl = 1e6*"onoise_total.m.xota.$d[1].$pfet[1].1overf"
+    echo "device $d $&dtot $&dfl"
+  end
+  foreach d xm2p xm2n xm3p xm3n xm7p xm7n xm8p xm8n xm10p xm10n xrn xrt xdbn xdbnc
+    let dtot = 1e6*"onoise_total.m.xota.$d[1].$nfet"
+    let dfl = 1e6*"onoise_total.m.xota.$d[1].$nfet[1].1overf"
+    echo "device $d $&dtot $&dfl"
+  end
+  foreach d xr1p xr1n xr2p xr2n
+    let dtot = 1e6*sqrt("onoise_total_r.xota.$d[1].rbody"^2 + "onoise_total_r.xota.$d[1].rhead"^2)
+    let dfl = 1e6*sqrt("onoise_total_r.xota.$d[1].rbody_1overf"^2 + "onoise_total_r.xota.$d[1].rhead_1overf"^2)
+    echo "device $d $&dtot $&dfl"
+  end
+  foreach d xm0 xm1a xm1b xm4p xm4n xm5p xm5n xm6p xm6n xm9p xm9n
+    let dvds = abs(@m.xota.$d[1].$pfet[1][vds])
+    let dsat = abs(@m.xota.$d[1].$pfet[1][vdsat])
+    let did = 1e6*abs(@m.xota.$d[1].$pfet[1][id])
+    echo "headroom $d $&dvds $&dsat $&did"
+  end
+  foreach d xm2p xm2n xm3p xm3n xm7p xm7n xm8p xm8n xm10p xm10n
+    let dvds = abs(@m.xota.$d[1].$nfet[1][vds])
+    let dsat = abs(@m.xota.$d[1].$nfet[1][vdsat])
+    let did = 1e6*abs(@m.xota.$d[1].$nfet[1][id])
+    echo "headroom $d $&dvds $&dsat $&did"
+  end
+
   echo "stage1_uv = $&stage1_uv"
   echo "stage2_uv = $&stage2_uv"
   echo "stage3_uv = $&stage3_uv"

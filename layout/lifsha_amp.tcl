@@ -3,11 +3,11 @@
 # body is vss) and top, bottom for a capacitor. The last column counts fingers, the
 # series segments of a resistor (an even number) or the unit plates of a capacitor.
 set devices {
-    xdbn    nfet  {ibn ibn vss}          1.2   0.5   1
-    xdbnc   nfet  {ibnc ibnc vss}        0.42  1.3   1
+    xdbn    nfet  {ibn ibn vss}          2.4   2     1
+    xdbnc   nfet  {ibnc ibnc vss}        0.42  1.75  1
     xdcmi   nfet  {ibcmi ibcmi vss}      0.42  1     1
     xdbp    pfet  {ibp ibp vdd}          4     0.5   2
-    xdbpc   pfet  {ibpc ibpc vdd}        1.7   1     1
+    xdbpc   pfet  {ibpc ibpc vdd}        2.5   1     1
     xcmi    pfet  {vcmi vcmi cmisrc}     0.42  0.8   1
     xcmion  pfet  {cmisrc pd vdd}        4     0.5   2
     xcmis   nfet  {vcmi ibcmi vss}       0.42  1     1
@@ -15,8 +15,8 @@ set devices {
     xm0     pfet  {tail ibp vdd}         120   0.5   24
     xm1a    pfet  {foldn inp tail}       40    0.3   8
     xm1b    pfet  {foldp inn tail}       40    0.3   8
-    xm2p    nfet  {foldp ibn vss}        25    0.5   4
-    xm2n    nfet  {foldn ibn vss}        25    0.5   4
+    xm2p    nfet  {foldp ibn vss}        50    2     8
+    xm2n    nfet  {foldn ibn vss}        50    2     8
     xm3p    nfet  {o1p ibnc foldp}       20    0.15  4
     xm3n    nfet  {o1n ibnc foldn}       20    0.15  4
     xm4p    pfet  {o1p ibpc xp}          40    0.15  8
@@ -35,15 +35,15 @@ set devices {
     xm8n    nfet  {driven o2n vss}       19    0.2   10
     xm9p    pfet  {drivep o1n vdd}       122.4 0.2   34
     xm9n    pfet  {driven o1p vdd}       122.4 0.2   34
-    xm10p   nfet  {drivep vcmfb vss}     20    0.5   2
-    xm10n   nfet  {driven vcmfb vss}     20    0.5   2
+    xm10p   nfet  {drivep vcmfb vss}     20    0.5   4
+    xm10n   nfet  {driven vcmfb vss}     20    0.5   4
     xcm2p   mim   {o1p o2p}              9.85  9.85  5
     xcm2n   mim   {o1n o2n}              9.85  9.85  5
-    xcm1p   mim   {o1n outp}             9.85  9.85  15
-    xcm1n   mim   {o1p outn}             9.85  9.85  15
+    xcm1p   mim   {o1n outp}             9.85  9.85  18
+    xcm1n   mim   {o1p outn}             9.85  9.85  18
     xrp     pfet  {vref c1 vdd}          25.2  0.2   7
     xrn     nfet  {vref c2 vss}          3.8   0.2   2
-    xrt     nfet  {vref vref vss}        4.7   0.5   1
+    xrt     nfet  {vref vref vss}        4.57  0.5   1
     xccp    mim   {vcmfb outp}           7     7     1
     xccn    mim   {vcmfb outn}           7     7     1
     xcsp    mim   {csrp csp}             10    10    1
@@ -92,18 +92,18 @@ set devices {
 set rows {
     cmfb    array  {1 {xcsp xccp xccn xcsn}}
     nsmall  nfet   {xpd13 xpd11 xsw2pn xsw1pn xsw4p xsw3p xpd10 xpd5 xpd6 xdbn xdbnc
-                    xrs1n xrs2n xdcmi xcmis xpd9 xpd8 xpd7 xrn xrt xsw3n xsw4n xsw1nn xsw2nn
+                    xrs1n xrs2n xdcmi xcmis xpd9 xpd8 xpd7 xsw3n xsw4n xsw1nn xsw2nn
                     xpd12 xpd14}
-    stage23 nfet   {dummy xm10p xm10n dummy dummy xm8p xm8n dummy
+    stage23 nfet   {dummy xrt xm10p xm10n dummy dummy xm8p xm8n xrn dummy
                     dummy xm7p xm7n xm7n xm7p dummy
-                    dummy xm8n xm8p dummy dummy xm10n xm10p dummy}
+                    dummy xrn xm8n xm8p dummy dummy xm10n xm10p dummy}
     stage1  nfet   {dummy xm2p xm2n dummy dummy xm3p xm3n xr1p xr2p
                     xr2n xr1n xm3n xm3p dummy dummy xm2n xm2p dummy}
-    psmall  pfet   {xpd3 xpd1 xsw2pp xsw1pp xsw4pp xsw3pp xdbp xcmion xcmi xrp xrs1p xdbpc
+    psmall  pfet   {xpd3 xpd1 xsw2pp xsw1pp xsw4pp xsw3pp xdbp xcmion xcmi xrs1p xdbpc
                     xsw3np xsw4np xsw1np xsw2np xpd2 xpd4}
-    stages  pfet   {dummy xm9p xm9n dummy dummy xm6p xm6n dummy dummy xm4p xm4n dummy
+    stages  pfet   {dummy xrp xm9p xm9n dummy dummy xm6p xm6n dummy dummy xm4p xm4n dummy
                     dummy xm5p xm5n xm5n xm5p dummy
-                    dummy xm4n xm4p dummy dummy xm6n xm6p dummy dummy xm9n xm9p dummy}
+                    dummy xm4n xm4p dummy dummy xm6n xm6p dummy dummy xm9n xm9p xrp dummy}
     input   pfet   {xm0 dummy xm1a xm1b xm1b xm1a dummy xm0}
     miller  array  {10 {xcm1p xcm2p xcmic xcm2n xcm1n}}
 }

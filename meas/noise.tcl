@@ -1,0 +1,90 @@
+# noise.tcl: reads the noise bench's log and prints, on the schematic, the amplifier's
+# largest output-noise contributors by device (flicker and thermal apart) and the
+# smallest Vds above Vdsat of its current sources, cascodes and gain devices.
+# usage: tclsh meas/noise.tcl  (after each run of benches/noise.sp)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here wave.tcl]
+
+
+# Prints the ten largest contributors and the smallest Vds above Vdsat.
+proc report {devices headroom onoise log} {
+    if {[llength $devices] == 0 || [llength $headroom] == 0} {
+        error "no device or headroom lines in $log"
+    }
+    if {![wave::isNumber $onoise] || $onoise <= 0} {
+        error "onoise_uv not read from $log"
+    }
+
+    # largest first, each with its share of the output noise power
+    puts [format "%-8s %9s %9s %9s %7s" device total_uv flick_uv therm_uv share]
+    foreach entry [lrange [lsort -real -decreasing -index 1 $devices] 0 9] {
+        lassign $entry name total flicker
+        set thermal [expr {sqrt(max(0.0, $total * $total - $flicker * $flicker))}]
+        set share [expr {100.0 * ($total / $onoise) ** 2}]
+        puts [format "%-8s %9.1f %9.1f %9.1f %6.1f%%" $name $total $flicker $thermal $share]
+    }
+
+    set least ""
+    foreach entry $headroom {
+        lassign $entry name vds vdsat
+        set margin [expr {$vds - $vdsat}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+            set where $name
+        }
+    }
+    puts "smallest Vds above Vdsat: $where"
+    wave::figure headroom_min_v $least
+}
+
+wave::main noise {
+    if {[llength $argv] != 0} {
+        error "usage: tclsh meas/noise.tcl"
+    }
+    set log [wave::runFile run.log]
+    set f [open $log]
+    set lines [split [read $f] \n]
+    close $f
+
+    set devices {}
+    set headroom {}
+    set onoise ""
+    set extracted 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            device {
+                lassign $words - name total flicker
+                if {[llength $words] != 4 || ![wave::isNumber $total] || ![wave::isNumber $flicker]} {
+                    error "unparsed device line: $line"
+                }
+                lappend devices [list $name $total $flicker]
+            }
+            headroom {
+                lassign $words - name vds vdsat id
+                if {[llength $words] != 5 || ![wave::isNumber $id] || ![wave::isNumber $vds] || ![wave::isNumber $vdsat]} {
+                    error "unparsed headroom line: $line"
+                }
+                lappend headroom [list $name $vds $vdsat]
+            }
+            onoise_uv {
+                set onoise [lindex $words 2]
+            }
+            note: {
+                if {[string match "*not available on the extracted*" $line]} {
+                    set extracted 1
+                }
+            }
+        }
+    }
+
+    if {$extracted} {
+        if {[llength $devices] != 0} {
+            error "device lines on a run that names no stages"
+        }
+        puts "noise: the extracted amplifier renames its devices, so no device table"
+    } else {
+        report $devices $headroom $onoise $log
+    }
+}
