@@ -3,7 +3,7 @@
 # body is vss) and top, bottom for a capacitor. The last column counts fingers, the
 # series segments of a resistor (an even number) or the unit plates of a capacitor.
 set devices {
-    xdbn    nfet  {ibn ibn vss}          2.4   2     1
+    xdbn    nfet  {ibn ibn vss}          1.25  1.25  1
     xdbnc   nfet  {ibnc ibnc vss}        0.42  1.75  1
     xdcmi   nfet  {ibcmi ibcmi vss}      0.42  1     1
     xdbp    pfet  {ibp ibp vdd}          4     0.5   2
@@ -15,8 +15,8 @@ set devices {
     xm0     pfet  {tail ibp vdd}         120   0.5   24
     xm1a    pfet  {foldn inp tail}       40    0.3   8
     xm1b    pfet  {foldp inn tail}       40    0.3   8
-    xm2p    nfet  {foldp ibn vss}        50    2     8
-    xm2n    nfet  {foldn ibn vss}        50    2     8
+    xm2p    nfet  {foldp ibn vss}        30    1.25  24
+    xm2n    nfet  {foldn ibn vss}        30    1.25  24
     xm3p    nfet  {o1p ibnc foldp}       20    0.15  4
     xm3n    nfet  {o1n ibnc foldn}       20    0.15  4
     xm4p    pfet  {o1p ibpc xp}          40    0.15  8
@@ -39,11 +39,11 @@ set devices {
     xm10n   nfet  {driven vcmfb vss}     20    0.5   4
     xcm2p   mim   {o1p o2p}              9.85  9.85  5
     xcm2n   mim   {o1n o2n}              9.85  9.85  5
-    xcm1p   mim   {o1n outp}             9.85  9.85  18
-    xcm1n   mim   {o1p outn}             9.85  9.85  18
+    xcm1p   mim   {o1n outp}             9.85  9.85  17
+    xcm1n   mim   {o1p outn}             9.85  9.85  17
     xrp     pfet  {vref c1 vdd}          25.2  0.2   7
     xrn     nfet  {vref c2 vss}          3.8   0.2   2
-    xrt     nfet  {vref vref vss}        4.57  0.5   1
+    xrt     nfet  {vref vref vss}        4.5   0.5   1
     xccp    mim   {vcmfb outp}           7     7     1
     xccn    mim   {vcmfb outn}           7     7     1
     xcsp    mim   {csrp csp}             10    10    1

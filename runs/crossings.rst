@@ -10,6 +10,13 @@ passives low (ss_cold_passives_low), and ff at 1.98 V and 85 C with passives hig
 Every row was met, so nothing was mended. The first cut's run, on the schematic, had
 also met every row.
 
+The table is the run of the drawn core after the noise step (the folding sinks, Cm1
+and the CMFB replica's placement changed; ``runs/noise_budget.rst``), at the commit
+that follows 1880d4e; the amplifier is signoff's own Magic extraction of the drawn
+core, one device a finger. The run before it, on the drawn core of 466cdd3, read 59.9,
+65.9 and 63.3 deg of phase margin and 22.3 uS of least load conductance; every row
+was met there too.
+
 .. list-table::
    :header-rows: 1
 
@@ -20,9 +27,9 @@ also met every row.
      - ff_hot_passives_high
    * - bias_start (ns)
      - at most 500
-     - 108.1
-     - 142.4
-     - 111.2
+     - 106.7
+     - 131.8
+     - 115.0
    * - phase_nonoverlap (ns)
      - at least 0.5
      - 0.924
@@ -50,16 +57,16 @@ also met every row.
      - 76.0
    * - phase_margin (deg, worse break)
      - at least 55
-     - 59.9
-     - 65.9
-     - 63.3
+     - 64.2
+     - 65.0
+     - 66.9
    * - cm_phase_margin (deg)
      - at least 45
-     - 101.7
-     - 103.8
-     - 106.2
+     - 103.1
+     - 106.8
+     - 108.3
    * - load_conductance (uS)
      - above 0
-     - 36.7
-     - 29.3
+     - 37.1
+     - 29.0
      - 22.3
