@@ -142,11 +142,11 @@ power-down, so the next stage can take every capture while ready is high.
    * - bias_ok rises
      - 35 to 85 ns
    * - differential hold within 0.5 mV of its final value
-     - 190 to 415 ns
+     - 215 to 465 ns
    * - first hold marked by ready, read 40 ns after its edge
      - 665 to 715 ns
    * - output common mode at that hold
-     - within 10.0 mV of vcm
+     - within 5.9 mV of vcm
 
 An extra hold edge from a metastable synchroniser delays ready by one clock period,
 100 ns. ready never marks a hold outside 0.5 mV of the settled value (``wake`` fails
@@ -173,7 +173,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
-clean-clone run of ``.ci/run`` at commit 466cdd3, the worst over the corners tt,
+clean-clone run of ``.ci/run`` at commit 8332826, the worst over the corners tt,
 ss_cold, ss_hot and ff_hot unless the row names one corner.
 Source says which netlist the figure comes from: the drawn amplifier core extracted
 with its capacitances, parallel fingers merged, and the other blocks as schematics
@@ -193,37 +193,37 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - bench
    * - function (held gain)
      - 0.7071 to 0.7214
-     - 0.71401 to 0.71415
+     - 0.71401 to 0.71418
      - ff_hot to ss_cold
      - extracted amplifier
      - func
    * - settle (error at 40 ns)
      - at most 0.5 mV
-     - 0.102 mV
+     - 0.154 mV
      - ss_cold
      - extracted amplifier
      - settle
    * - settle_mismatch
      - at most 0.5 mV
-     - 0.052 mV
+     - 0.075 mV
      - tt, 20 samples
      - extracted amplifier
      - settle
    * - offset (sigma, reported only)
      - none
-     - 4.80 mV
+     - 4.82 mV
      - tt, 20 samples
      - extracted amplifier
      - settle
    * - phase_margin (worse of the input and output breaks)
      - at least 55 deg
-     - 60.1 deg
-     - ff_hot
+     - 63.8 deg
+     - ss_hot
      - extracted amplifier
      - pm
    * - cm_phase_margin
      - at least 45 deg
-     - 99.9 deg
+     - 103.2 deg
      - ss_hot
      - extracted amplifier
      - pm
@@ -235,13 +235,13 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - startup
    * - sfdr
      - at least 64 dB
-     - 79.3 dB
+     - 80.4 dB
      - ss_cold
      - extracted amplifier
      - sfdr
    * - sfdr_stretch (tt)
      - at least 70 dB
-     - 91.5 dB
+     - 89.8 dB
      - tt
      - extracted amplifier
      - sfdr
@@ -253,8 +253,8 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - wake
    * - wake_common_mode (at that hold)
      - at most 15 mV
-     - 10.0 mV
-     - ss_hot
+     - 5.9 mV
+     - ff_hot
      - extracted amplifier
      - wake
    * - pd_current
@@ -265,38 +265,38 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - pd
    * - power (tt)
      - at most 4.0 mW
-     - 3.96 mW
+     - 3.77 mW
      - tt
      - extracted amplifier
      - power
    * - noise (estimate)
      - at most 250 uV
-     - 259 uV, not met (see Known limits)
+     - 223 uV
      - ff_hot
      - extracted amplifier
      - noise
    * - output_cm (held common mode)
      - at most 15 mV
-     - 12.8 mV
+     - 8.8 mV
      - ss_cold
      - extracted amplifier
      - func
    * - load_conductance (o1 and o2)
      - above 0
-     - 18.9 uS
+     - 17.9 uS
      - ss_hot
      - extracted amplifier
      - pm
    * - load_conductance_mismatch
      - above 0
-     - 21.7 uS
+     - 21.2 uS
      - tt, 20 samples
      - extracted amplifier
      - pm
    * - capture_error (switched 1 pF next stage)
      - at most 0.5 mV
-     - 0.231 mV
-     - ff_hot
+     - 0.255 mV
+     - ss_hot
      - extracted amplifier
      - capture
    * - capture_lead
@@ -331,19 +331,19 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - track
    * - model_agreement (tt)
      - at most 3 dB
-     - 1.02 dB
+     - 0.32 dB
      - tt
      - model and extracted amplifier
      - model
    * - model_sndr (tt, stretch)
      - at least 60 dB
-     - 64.0 dB
+     - 65.4 dB
      - tt
      - model
      - model
    * - model_sfdr_long (4096 points, with noise)
      - at least 64 dB
-     - 86.6 dB
+     - 87.9 dB
      - ff_hot
      - model
      - model_long
@@ -381,10 +381,14 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
 .. image:: lifsha_settle.png
    :alt: Settling of the stretched hold at the slowest corner
 
-The settling of the stretched hold of ``settle`` at ss_cold, the worst corner, from the run named
-above, against the held value at its end. The output slews from about 5 to 18 ns after
-the hold edge, overshoots by 1.1 mV near 28 ns, and settles linearly from there, inside
-0.5 mV from about 33 ns and at 0.10 mV by 40 ns.
+The settling of the stretched hold of ``settle`` at ss_cold, the worst corner, from the
+run named above, against the held value at its end. The step is made of two consecutive
+holds, of -0.5 V and then +0.5 V differential (inputs of -0.7 V and +0.7 V), 1.0 V
+apart, which is the step_v that the bench prints. The outputs are shorted to each other
+in every sampling phase, so each hold starts from about zero and its own transition is
+0.5 V, not a 1.0 V slew. The output passes 10% of that transition 8.3 ns after the hold
+edge and 90% at 20.8 ns, overshoots by 1.1 mV at 30.8 ns, and settles linearly from
+there, inside 0.5 mV from 35.8 ns and at 0.15 mV by 40 ns.
 
 .. image:: lifsha_spectrum.png
    :alt: 64-point spectra of the sfdr record
@@ -392,11 +396,64 @@ the hold edge, overshoots by 1.1 mV near 28 ns, and settles linearly from there,
 The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. The deck runs
 at the configuration's reltol 1e-3 with no breakpoints through the sampling edge, so
 what both records show is the simulator's floor, a timing error at the edge spread over
-every bin, its largest bin at -79.3 dBc at ss_cold and -91.5 dBc at tt, and no harmonic
+every bin, its largest bin at -80.4 dBc at ss_cold and -89.8 dBc at tt, and no harmonic
 of the circuit stands out
 (``doc/failures.rst``). The circuit's own distortion is read on the model bench's
-transistor record at reltol 1e-4 with the breakpoints: 107.7 dB at tt, with the third
+transistor record at reltol 1e-4 with the breakpoints: 110.3 dB at tt, with the third
 harmonic as its largest bin (model_agreement).
+
+Noise by device
+~~~~~~~~~~~~~~~
+
+The noise row is an estimate: ``.noise`` in hold, 1 kHz to 10 GHz, plus the kT/C that
+the bottom-plate switch samples. On the extracted amplifier it reads 191.0, 168.9, 204.8
+and 223.5 uV rms at tt, ss_cold, ss_hot and ff_hot (the run named above), of which the
+sampled kT/C is 55, 48, 57 and 65 uV. The extracted netlist renames its devices, so the
+device figures below come from the same bench on the schematic (``signoff sim
+signoff/lifsha.toml noise --schematic`` at 8332826), which reads 208.3, 184.9, 222.3 and
+237.7 uV; ``runs/noise_budget.rst`` has the whole table, before and after the folding
+sinks were moved to a low gm/Id.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - devices (each of a pair)
+     - tt, uV (share of the power)
+     - flicker / thermal at tt, uV
+     - ff_hot, uV (share)
+   * - folding sinks xm2p, xm2n
+     - 77.8 (15.0%)
+     - 36.0 / 68.9
+     - 86.2 (14.2%)
+   * - CMFB trim xm10p, xm10n
+     - 52.8 (6.9%)
+     - 21.4 / 48.3
+     - 56.3 (6.1%)
+   * - feedforward xm9p, xm9n
+     - 48.8 (5.9%)
+     - 2.7 / 48.8
+     - 57.0 (6.2%)
+   * - stage 2 loads xm7p, xm7n
+     - 47.2 (5.5%)
+     - 18.5 / 43.4
+     - 55.1 (5.8%)
+   * - input pair xm1a, xm1b
+     - 44.7 (5.0%)
+     - 9.2 / 43.7
+     - 53.2 (5.4%)
+   * - PMOS loads xm5p, xm5n
+     - 44.9 (5.0%)
+     - 8.9 / 44.0
+     - 52.4 (5.3%)
+   * - all flicker, summed over the amplifier's devices
+     - 71.6
+     -
+     - 73.4
+
+Every current source, cascode and gain device of the amplifier sits at least 0.106 V
+above its Vdsat at every corner (the sink at ss_cold; the bench prints the smallest
+margin as headroom_min_v).
 
 Real-number model
 -----------------
@@ -434,22 +491,22 @@ the fits and the 4096-point record at every corner. Parameters at tt:
      - 1151 ps per (V/ns)²
      - lag_slope_ps_ns2_per_v2
    * - gain a1
-     - 0.71405
+     - 0.71406
      - a1
    * - third-order term
-     - -1.38e-5 /V²
+     - -5.55e-6 /V²
      - a3_per_v2
    * - memory of the previous hold
-     - -2.74 uV/V
+     - -2.78 uV/V
      - memory_uv_per_v
    * - slew rate, differential
-     - 0.064 V/ns
+     - 0.061 V/ns
      - slew_v_per_ns
    * - settling time constant
-     - 2.14 ns
+     - 2.19 ns
      - settle_tau_ns
    * - sampled noise, amplifier noise
-     - 56 uV, 218 uV rms
+     - 56 uV, 183 uV rms
      - ktc_noise_uv, amp_noise_uv
 
 These figures come from the ``model`` bench at tt in the run named under Performance.
@@ -487,7 +544,7 @@ sky130hd at the slow and fast corners with a 5% derate.
 Area
 ----
 
-The drawn amplifier core measures 162.7 by 310.6 um, 0.051 mm², with its Miller and
+The drawn amplifier core measures 173.3 by 304.9 um, 0.053 mm², with its Miller and
 CMFB capacitor arrays and their dummies (``layout/lifsha_amp.tcl``). The sampler, the
 bias, the phase generator and the logic are not drawn.
 
@@ -497,12 +554,9 @@ bias, the phase generator and the logic are not drawn.
 Known limits
 ------------
 
-- The noise estimate is 259 uV rms at ff_hot against the specification's 250 uV, with
-  stage 1 carrying most of it. The one variant that met it drew 4.18 mW, over the power
-  limit (``runs/attempts.rst``).
-- The planted slip of a third of the input switch's bootstrap capacitor is not caught
-  by the model's long-record row: both the model (80.8 dB) and the transistors
-  (84.1 dB) stay far above 64 dB at ss_cold. The switch's on-resistance row catches it,
-  and the model catches the tail source drawn at a third of its width
-  (``runs/faults.rst``).
+- The planted slip of a third of the input switch's bootstrap capacitor is not caught by
+  the model's long-record row: both the model (81.0 dB in the run named under
+  Performance) and the transistors (84.1 dB in the run recorded in ``runs/faults.rst``)
+  stay far above 64 dB at ss_cold. The switch's on-resistance row catches it, and the
+  model catches the tail source drawn at a third of its width (``runs/faults.rst``).
 - During a slow supply ramp with pd low, ready can rise before the supply is in range.

@@ -175,7 +175,7 @@ otherwise.
      - blocks
      - ``pm`` breaks the loop at the amplifier inputs and at the outputs, both by
        double injection, and dm_pm_deg is the worse. The compensation was reworked
-       (FC3): the worse break reads 60.1 deg at ff_hot.
+       (FC3): the worse break reads 63.8 deg at ss_hot in the CI run at 8332826.
      - ``pm`` at every corner (phase_margin), and on the drawn core alone in
        ``signoff/lifsha_amp.toml`` (amp_phase_margin); ``tests/meas/scripts.test``
        pm-1 and pm-2 for the worse break in both orders.
@@ -189,7 +189,7 @@ otherwise.
        replica of an output stage half whose gates sit on the sensed common modes of
        stages 1 and 2, drawn finger for finger. The refresh gates are 8/16 um, because
        2/4 um gates are nearly off at mid-rail at ss_cold.
-     - ``func`` at every corner (output_cm): 12.8 mV worst.
+     - ``func`` at every corner (output_cm): 8.8 mV worst in the CI run at 8332826.
    * - FC3
      - Settling at the ss corners was slew-bound with 0.2 ns left, and the unity-gain
        frequency spread 2x over the corners, so the slow corners' settling and the fast
@@ -199,7 +199,8 @@ otherwise.
        little (1.9x), because the tail current itself follows the constant-gm bias,
        but Cm1 falls to 3.0 pF for the same bandwidth, so each side slews faster on the
        same tail. Cm2 is 1 pF and gmf is 3.2 gm3.
-     - ``settle`` at every corner and over 20 mismatch samples: 0.103 mV worst.
+     - ``settle`` at every corner and over 20 mismatch samples: 0.154 mV worst in the
+       CI run at 8332826.
    * - FC4
      - ``benches/hold_net.inc`` copied the sampler's sizes by hand.
      - minor
@@ -217,7 +218,8 @@ otherwise.
        positive whatever the mismatch. This departs from the plan and was not put to a
        separate reviewer.
      - ``pm`` prints the conductances of o1 and o2 (load_conductance at every corner,
-       load_conductance_mismatch over 20 samples): 18.9 uS at least.
+       load_conductance_mismatch over 20 samples): 17.9 uS at least in the CI run at
+       8332826.
    * - DR13
      - Delaying ph2 as a whole for capture would also delay the hold edge at the ss
        corners.
@@ -228,9 +230,9 @@ otherwise.
      - A larger C1 + CD buys almost no noise, and a larger Cm1 costs slewing at the ss
        corners.
      - costs margin
-     - C1 + CD stays at 10 + 4 units. The noise row stays open with its attempts in
-       ``runs/attempts.rst``.
-     - ``noise`` at every corner: 259 uV at ff_hot.
+     - C1 + CD stays at 10 + 4 units. The noise row was met later by the folding
+       sinks' gm/Id (TR1), with its attempts in ``runs/attempts.rst``.
+     - ``noise`` at every corner: 223.5 uV at ff_hot in the CI run at 8332826.
    * - DR15
      - A static polynomial and one tracking bandwidth cannot carry a weak bootstrap,
        whose error tau(Vin)·dVin/dt is in quadrature with the signal.
@@ -259,8 +261,10 @@ table, model, logic and flow, and as waveforms and logs from a clean-clone CI ru
 took 101 minutes and 530 CPU minutes on 8 cores. TR3 to TR5 are the findings that
 concern CI time, the model and the planted faults. The revised plan was then read by
 one reviewer who had no part in it, and TR-R4 and TR-R5 are the findings of that
-reading that concern the same parts. The findings on noise and power (TR1, TR2, TR6,
-TR7, TR-R1 to TR-R3) are not covered here yet.
+reading that concern the same parts. TR1, TR2, TR7 and TR-R1 to TR-R3, on noise and
+power, are covered by the noise step that follows them (``runs/noise_budget.rst``).
+TR6, settling at a pipeline stage's feedback factor, belongs to the MDAC step after the
+specification and is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -291,7 +295,8 @@ TR7, TR-R1 to TR-R3) are not covered here yet.
      - The record runs at reltol 1e-4 with the breakpoints. The model's tracking lag
        is fitted from input ramps at two slopes, and its static fit from a stair at
        the record's clock with the memory of the previous hold.
-     - ``model`` at tt (model_agreement), 1.02 dB in the last CI run;
+     - ``model`` at tt (model_agreement), 1.02 dB in the CI run at 466cdd3 and
+       0.32 dB in the one at 8332826;
        ``runs/attempts.rst``, attempts 6 to 8.
    * - TR5
      - A third of the bootstrap capacitor still bootstraps well, so no model row
@@ -317,3 +322,62 @@ TR7, TR-R1 to TR-R3) are not covered here yet.
        drains and the inputs; over 20 samples at tt the offset sigma reads 4.80 mV
        against 4.28 mV, within what 20 samples resolve, and 12.9 mV with m alone.
      - settle (offset, settle_mismatch); ``runs/extraction.rst``.
+   * - TR1
+     - Noise read 259 uV at ff_hot on the extracted amplifier, against 250. The
+       folding sinks gave 47% of the output noise power at tt; at ss_cold the sink
+       had 0.088 V above its Vdsat and the folding cascode 0.216 V.
+     - blocks
+     - The sinks moved from 25/0.5 um (gm/Id 11) to 24 fingers of 1.25/1.25 um
+       (gm/Id 6.4), in the volts the cascode gave up: xdbnc from 0.42/1.3 to
+       0.42/1.75 um puts the sink 0.106 V and the cascode 0.166 V above their Vdsat
+       at ss_cold, and the cascode 0.116 V at ss_hot, where the fold node rises
+       faster than the sink's Vdsat. Their diode is one such finger, so the mirror
+       holds over the corners. Longer sinks (50/2 um) read 1.5 uV less but held the
+       wake-up's common mode back a clock, and a low-threshold cascode was not taken
+       for 3 uV. Cm1 went from 3.0 to 3.4 pF. The sinks give 30% of the output noise
+       power at tt against 47%; every source, cascode and gain device of the
+       amplifier has 0.106 V or more above its Vdsat at every corner. The noise
+       bench prints its ten largest devices, flicker and thermal apart, and the
+       smallest margin (headroom_min_v), on the schematic.
+     - noise at every corner, 191.0, 168.9, 204.8 and 223.5 uV at tt, ss_cold,
+       ss_hot and ff_hot, extracted amplifier, CI run at 8332826;
+       ``runs/noise_budget.rst``.
+   * - TR2
+     - Flicker was 27% of the output noise power at tt, 77 uV in each sink.
+     - costs margin
+     - The longer sinks carry 36 uV of flicker each, and the amplifier's flicker
+       summed over its devices fell from 121 to 72 uV at tt. Four times the trim's
+       area read 0.9 uV worse at ff_hot, its thermal noise rising with the length,
+       and twice the length in the stage 2 loads and output NMOS 1.5 uV better; both
+       were left.
+     - noise; ``runs/noise_budget.rst``.
+   * - TR7
+     - Active power was 3.96 mW at tt, against 4.0.
+     - costs margin
+     - The sinks follow the bias current finger for finger at 24 to 1, 231 uA at tt
+       against 246 uA, and the cascode branch and the PMOS mirrors of stages 2 and 3
+       with them run about 13% lower.
+     - power, 3.77 mW at tt, extracted amplifier, CI run at 8332826.
+   * - TR-R1
+     - Mirroring stages 2 and 3 frees no headroom at ff_hot, where noise failed.
+     - blocks
+     - Not mirrored; the sinks' gm/Id came first, judged on the four-corner device
+       table.
+     - ``runs/noise_budget.rst``.
+   * - TR-R2
+     - A change of polarity would turn the power-down clamps on.
+     - blocks
+     - No device changed polarity; every clamp is where it was, on the same nets.
+     - pd, 0.018 uA at ff_hot; wake, 715 ns at ss_cold and ss_hot; CI run at
+       8332826.
+   * - TR-R3
+     - A changed replica would move the held common mode.
+     - costs margin
+     - The replica keeps its devices and its output at vcm, and is drawn in the
+       output stage's rows: xrp beside xm9 and xrn beside xm8, half at each end,
+       and xrt beside xm10. Drawn first with xrt in two 2.55 um fingers, the
+       estimate of the common-mode offset in pm spread 16.6 mV over the corners
+       (7.8 mV before); with xm10 in 5 um fingers and xrt one 4.5 um finger it
+       spreads 7.9 mV (``doc/failures.rst``).
+     - output_cm, 8.8 mV at ss_cold; wake_common_mode, 5.9 mV at ff_hot; CI run at
+       8332826.

@@ -367,3 +367,70 @@ only shrank it, and a larger maximum step made it worse (81 dB at 2 ns).
 at every corner, at the same places in each cycle. At reltol 1e-3 the record then
 reads 102 to 106 dB at tt, and its largest bin is the third harmonic. The run takes
 about 30% longer.
+
+The CMFB replica's finger width moved the held common mode with the corner
+--------------------------------------------------------------------------
+
+When the replica's devices were moved into the output stage's rows, with xrt drawn as
+two 2.55 um fingers, the common-mode offset that ``pm`` estimates (cmfb_offset_mv) read
+1.8 mV at ss_cold and 18.4 mV at ff_hot on the extracted amplifier, a spread of 16.6 mV
+against 7.8 mV before, and ``func`` read a held common mode 15.2 mV below vcm at ss_cold.
+
+*Cause:* xrt sets vref at a fifth of the trim's current and must track the trim xm10 over
+the corners; a narrow finger has its own threshold and mobility shifts in the kit's
+models, so two 2.55 um fingers against xm10's two 10 um fingers tracked poorly. One
+5.1 um finger read 14.5 and 27.3 mV, a spread of 12.8 mV.
+
+*Fix:* xm10 is drawn as four 5 um fingers and xrt as one finger of about the same
+width, beside xm10. The offset then reads 6.6 to 8.8 mV over the four corners at
+4.45 um. With the final sinks the width is 4.5 um, which centres the held common mode:
+``func`` reads 8.8, 7.6, 8.1 and 4.1 mV at ss_cold, tt, ss_hot and ff_hot.
+
+The fold node outruns the sink's Vdsat from cold to hot
+-------------------------------------------------------
+
+With the folding sinks at 40/2 um, no length of the cascode gate diode xdbnc gave both
+the sink at ss_cold and the cascode at ss_hot 0.1 V above their Vdsat: 0.42/1.9 um left
+0.106 V and 0.079 V, 0.42/2.1 um 0.131 V and 0.044 V (``noise`` on the schematic,
+headroom lines).
+
+*Cause:* the fold node is the diode's Vgs less the cascode's, and the diode's overdrive
+at the bias current rises with temperature faster than the sink needs: the fold node
+rises about 0.2 V from ss_cold to ss_hot, the sink's Vdsat about 0.11 V.
+
+*Fix:* sinks at W/L 24 or 25, whose lower Vdsat leaves the window open: with xdbnc at
+0.42/1.75 um, 50/2 um sinks had 0.110 V at ss_cold and their cascode 0.113 V at ss_hot,
+and the final 30/1.25 um sinks have 0.106 V and 0.116 V.
+
+Long sinks held the wake-up's common mode back
+----------------------------------------------
+
+With the folding sinks at 50/2 um, ``wake`` read the common mode at the first hold that
+ready marks 22.6 mV from vcm at ss_hot (release phase 2), against 10.0 mV before and the
+15 mV limit; the wake-up time itself was unchanged.
+
+*Cause:* the sinks' gates, 200 um² in all, hang on ibn, which power-down clamps to vss
+and which the bias charges with 10 uA after the release: about 100 ns at ss_hot (a
+``wake`` deck copy with ibn, ibnc, o1p and the fold node written out), where the
+25/0.5 um sinks had 25 um² of gate. Until ibn is up the sinks are off, o1 sits at vdd,
+the output stage is off and the common-mode loop starts a clock late. A bias output
+mirror twice as wide into ibn met the row (6.8 mV), but ``startup`` reads that output
+as the bias's 10 uA and failed.
+
+*Fix:* shorter sinks with a quarter of the gate: 30/1.25 um in all, 75 um². ``wake``
+reads 5.9 mV at worst over the corners. The noise cost is about 1.5 uV at ff_hot.
+
+A narrow mirror diode moved the sinks' current
+----------------------------------------------
+
+30/1.25 um sinks mirrored from a 1.44/1.25 um diode drew 3.44 mW at tt on the extracted
+amplifier with 3.75 um fingers and 3.83 mW with 7.5 um fingers, against 3.76 mW for the
+schematic's single 30 um device.
+
+*Cause:* the diode and the sink fingers fall in different width bins of the kit's
+models, so the mirror ratio is not the width ratio, and it moves with the finger
+width the layout chooses.
+
+*Fix:* the sinks are 24 fingers of 1.25/1.25 um each, and the diode is one such finger,
+in the schematic as in the layout (m=24), so the ratio is 24 at every corner: 231 uA at
+tt, 3.76 mW.

@@ -109,17 +109,38 @@ schematic.
    * - 11
      - attempt 10 with the mirrors drawn finger for finger, stage 2 cut to 215 uA for
        power, gm3 raised for the hold-loop margin and a stronger CMFB trim; this is the
-       design as committed
+       design before the noise step
      - 225.1
      - 204.2
      - 239.3
      - 259.3
+   * - 12
+     - folding sinks 50/2 um at gm/Id 7 in the volts the cascode gave up (xdbnc
+       0.42/1.75 um), PMOS cascode gate diode 2.5/1 um, Cm1 3.6 pF; every source and
+       cascode 0.11 V or more above its Vdsat at every corner (``signoff sim`` at
+       1880d4e); the wake-up's common mode then read 22.6 mV at ss_hot
+     - 188.2
+     - 165.8
+     - 203.2
+     - 222.0
+   * - 13
+     - sinks of 24 fingers of 1.25/1.25 um with their diode one such finger, Cm1
+       3.4 pF; every source and cascode 0.106 V or more above its Vdsat
+       (``runs/noise_budget.rst``); this is the design as committed (CI at 8332826)
+     - 191.0
+     - 168.9
+     - 204.8
+     - 223.5
 
 Attempt 10 met the row at every corner, but only with 4.18 mW at tt, over the
 locked 4.0 mW. Between attempts 10 and 11 the stronger trim adds about 5 uV at
-ff_hot and the lower stage 2 and stage 3 currents the rest. Stage 1 carries most of
+ff_hot and the lower stage 2 and stage 3 currents the rest. Stage 1 carried most of
 the noise. Its share falls with Cm1, which the settling at ss_cold bounds, and with
-the folding sinks' gm, which the headroom at ss_cold bounds. The row stays open.
+the folding sinks' gm, which the headroom at ss_cold bounds. The row stayed open until
+attempt 12, which moved the cascode's spare volts at ss_cold to the sinks. Attempt 13
+keeps that with a quarter of the sinks' gate, for the wake-up, and meets the row at
+every corner with 3.76 mW at tt; the device table before and after is in
+``runs/noise_budget.rst``.
 
 Output common mode (at most 15 mV from vcm, project row)
 --------------------------------------------------------
@@ -166,6 +187,120 @@ Output common mode (at most 15 mV from vcm, project row)
 
 Attempt 4 meets the row. What is left at ss_cold is a dip on the first full-scale
 hold after the warm-up, which the loop does not remove by 40 ns.
+
+The noise step set a design target of 12 mV. With the new sinks and Cm1, and the
+replica's devices drawn in the output stage's rows, the row resisted (``signoff sim``
+on the extracted amplifier; ``doc/failures.rst`` has the cause).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 5
+     - sinks 50/2 um, Cm1 3.6 pF, replica beside the output stage, xrt 4.7 um in two
+       fingers
+     -
+     - 27.5
+     -
+     -
+   * - 6
+     - xrt 5.1 um in two fingers
+     -
+     - 15.2
+     -
+     - 10.2
+   * - 7
+     - xm10 in four 5 um fingers, xrt one finger of 4.45 um
+     - 9.1
+     - 12.6
+     - 10.4
+     - 9.8
+   * - 8
+     - xrt 4.65 um
+     - 8.3
+     - 7.0
+     - 10.5
+     - 10.1
+   * - 9
+     - xrt 4.57 um
+     - 5.2
+     - 8.5
+     - 7.2
+     - 6.0
+   * - 10
+     - sinks of 24 fingers of 1.25/1.25 um, Cm1 3.4 pF, xrt 4.5 um; this is the design
+       as committed (CI at 8332826)
+     - 7.6
+     - 8.8
+     - 8.1
+     - 4.1
+
+Design targets of the noise step
+--------------------------------
+
+The targets, on the extracted amplifier at every corner, were noise 230 uV, phase
+margin 58 deg on the worse break, settle 0.2 mV, SFDR 80 dB, wake-up 800 ns, held
+common mode 12 mV and active power 3.8 mW at tt. The common mode is above; the others
+resisted as follows (``signoff sim`` on the extracted amplifier, at the worst corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - noise at ff_hot (uV)
+     - settle at ss_cold (mV)
+     - wake_common_mode (mV)
+     - power at tt (mW)
+   * - 1
+     - sinks 50/2 um, Cm1 3.6 pF (1880d4e)
+     - 222.0
+     - 0.157
+     - 22.6 at ss_hot
+     - 3.76
+   * - 2
+     - sinks 36/1.5 um
+     - 223.7
+     -
+     - 11.5 at ss_cold
+     -
+   * - 3
+     - sinks 30/1.25 um in 8 fingers, diode 1.44/1.25 um
+     - 225.4
+     -
+     - 8.0 at ff_hot
+     - 3.44
+   * - 4
+     - the same sinks in 4 fingers
+     -
+     -
+     -
+     - 3.83
+   * - 5
+     - sinks of 24 fingers of 1.25/1.25 um, their diode one such finger
+     - 221.3
+     - 0.211
+     - 9.1 at ff_hot
+     - 3.76
+   * - 6
+     - Cm1 3.4 pF; the design as committed (CI at 8332826)
+     - 223.5
+     - 0.154
+     - 5.9 at ff_hot
+     - 3.77
+
+SFDR at ss_cold read 86.1 dB in attempt 1, 80.0 dB in attempt 5 and 80.4 dB in attempt
+6: without breakpoints through the sampling edge, ``sfdr`` reads the simulator's floor
+there (``doc/failures.rst``), and the circuit's own distortion is read on the model
+bench's transistor record. In the CI run at 8332826 every target of the step is met:
+noise 223.5 uV at worst, phase margin 63.8 deg (ss_hot), settle 0.154 mV (ss_cold),
+SFDR 89.8, 80.4, 84.8 and 85.1 dB at tt, ss_cold, ss_hot and ff_hot, wake-up 715 ns,
+held common mode 8.8 mV and active power 3.77 mW at tt.
 
 Design targets before drawing
 -----------------------------

@@ -219,10 +219,11 @@ moved the slope term by 8%.
 After
 -----
 
-Two clean clones of the project, each with ``../shared`` beside it, an empty HOME and
+Clean clones of the project, each with ``../shared`` beside it, an empty HOME and
 CI=true, ran ``bash .ci/run`` on this machine with nothing else running on it in their
-last part. Both passed, with SIGNOFF OPEN for ``signoff/lifsha.toml`` (noise open, and
-the listed miss small_boot_cap_model) and SIGNOFF PASS for ``signoff/lifsha_amp.toml``.
+last part. Each passed, with SIGNOFF OPEN for ``signoff/lifsha.toml`` (noise open until
+the run after the noise step, and the listed miss small_boot_cap_model) and SIGNOFF PASS
+for ``signoff/lifsha_amp.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -245,27 +246,36 @@ the listed miss small_boot_cap_model) and SIGNOFF PASS for ``signoff/lifsha_amp.
      - 139.0
      - 811
      - 717
-   * - last
+   * - third
      - 466cdd3
      - 26.7
      - 156.0
      - 842
      - 724
+   * - after the noise step
+     - 8332826
+     - 23.7
+     - 135.5
+     - 715
+     - 676
 
 The wall and CPU times are make test's own closing figures, and the two phases are
-signoff's. The first run had the transistor record whole, and other simulations on this machine
-shared it for part of its time. Between the first and the
-second run the record went into four parts, the lag ramps into 8 levels and wake's
-power-down into 300 ns. The lag ramps alone account for the 17 CPU minutes between the
-second and the last run, and wake's span for about 4, so most of the 175 minutes between
-the first two runs is the machine: the same settle run took 2 to 4 minutes in the first
-run and 30 seconds in the second. CPU time here is what the processes were charged,
-which a loaded machine inflates, so a figure in this file holds only beside another
-taken in the same run. The last run leaves about half of the 45 minutes and of the
-300 CPU minutes free, and it is inside the 30-minute aim.
+signoff's. The run after the noise step adds no bench; its amplifier draws less current
+and its output noise bench prints its devices. Its 20 CPU minutes less than the third
+run are mostly settle (596 against 752 s), the model benches and sfdr (834 against 951
+s), with nothing else simulated on the machine. The first run had the transistor record
+whole, and other simulations on this machine shared it for part of its time. Between the
+first and the second run the record went into four parts, the lag ramps into 8 levels
+and wake's power-down into 300 ns. The lag ramps alone account for the 17 CPU minutes
+between the second and the third run, and wake's span for about 4, so most of the 175
+minutes between the first two runs is the machine: the same settle run took 2 to 4
+minutes in the first run and 30 seconds in the second. CPU time here is what the
+processes were charged, which a loaded machine inflates, so a figure in this file holds
+only beside another taken in the same run. The last two runs leave about half of the 45
+minutes and of the 300 CPU minutes free, and they are inside the 30-minute aim.
 
-Bench by bench, from make test's table in the last run. The model benches include
-their Icarus runs, and flow its OpenROAD run.
+Bench by bench, from make test's table in the run after the noise step (8332826). The
+model benches include their Icarus runs, and flow its OpenROAD run.
 
 .. list-table::
    :header-rows: 1
@@ -276,88 +286,88 @@ their Icarus runs, and flow its OpenROAD run.
      - wall, s
    * - model_long
      - 4
-     - 1552
-     - 1084
+     - 1317
+     - 931
    * - model_long under narrow_tail_model
      - 4
-     - 1375
-     - 1267
+     - 1269
+     - 1166
    * - model_long under small_boot_cap_model
      - 4
-     - 1365
-     - 1253
+     - 1271
+     - 1179
    * - model
      - 1
-     - 1307
-     - 400
+     - 1063
+     - 344
    * - sfdr
      - 4
-     - 951
-     - 1172
+     - 834
+     - 990
    * - settle
      - 24
-     - 752
-     - 753
+     - 596
+     - 600
    * - wake
      - 4
-     - 575
-     - 579
+     - 557
+     - 565
    * - capture
      - 4
-     - 364
-     - 730
+     - 261
+     - 516
    * - func
      - 4
-     - 278
-     - 278
+     - 195
+     - 195
    * - pm
      - 24
-     - 238
-     - 375
+     - 223
+     - 349
    * - track
      - 4
-     - 108
-     - 175
+     - 95
+     - 156
    * - phases
      - 4
-     - 95
-     - 167
+     - 80
+     - 123
    * - track under small_boot_cap_switch
      - 4
-     - 93
-     - 162
+     - 99
+     - 171
    * - flow
      - 1
-     - 62
-     - 87
+     - 56
+     - 73
    * - power
      - 1
-     - 46
-     - 74
+     - 40
+     - 62
    * - pm under gmf_same_half
      - 4
-     - 43
-     - 86
+     - 40
+     - 80
    * - pd
      - 4
-     - 25
-     - 25
+     - 16
+     - 16
    * - noise
      - 4
-     - 14
-     - 18
+     - 13
+     - 15
    * - startup
      - 4
      - 9
-     - 10
+     - 9
    * - logic, and logic under ready_short
      - 1 each
      - under 1
      - under 1
    * - pm of ``signoff/lifsha_amp.toml``
      - 4
+     - 31
      - 32
-     - 34
 
 A command bench's wall time is shorter than its CPU time where its simulations run side
 by side. ``model`` and ``model_long``, with the two planted faults that rerun

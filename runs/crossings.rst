@@ -11,9 +11,8 @@ Every row was met, so nothing was mended. The first cut's run, on the schematic,
 also met every row.
 
 The table is the run of the drawn core after the noise step (the folding sinks, Cm1
-and the CMFB replica's placement changed; ``runs/noise_budget.rst``), at the commit
-that follows 1880d4e; the amplifier is signoff's own Magic extraction of the drawn
-core, one device a finger. The run before it, on the drawn core of 466cdd3, read 59.9,
+and the CMFB replica's placement changed; ``runs/noise_budget.rst``), at 8332826; the
+amplifier is signoff's own Magic extraction of the drawn core, one device a finger. The run before it, on the drawn core of 466cdd3, read 59.9,
 65.9 and 63.3 deg of phase margin and 22.3 uS of least load conductance; every row
 was met there too.
 

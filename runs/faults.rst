@@ -416,3 +416,49 @@ The floor came from the time step through the sampling edge, which differed from
 to hold. The sfdr deck now pins its time points there, and at reltol 1e-3 the clean
 record reads 106.2 dB at tt with the third harmonic as its largest bin
 (``runs/attempts.rst``, model agreement, attempts 4 and 5).
+
+After the noise step
+--------------------
+
+The folding sinks, Cm1 and the CMFB replica's placement changed
+(``runs/noise_budget.rst``), and ``tests/faults/narrow_tail.patch``,
+``tests/faults/gmf_same_half.patch`` and ``tests/faults/cm1_same_half.patch`` were
+written again against the new schematic and layout table, with the same slips. In the
+clean-clone CI run at 8332826 every entry but the listed miss was caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - row it must fail
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - clean design
+     - model_sfdr_long (dB)
+     - 89.23
+     - 90.31
+     - 88.64
+     - 87.86
+   * - narrow_tail_model
+     - model_sfdr_long (dB)
+     - 66.13
+     - 45.89
+     - 63.72
+     - 87.23
+   * - small_boot_cap_model (listed miss)
+     - model_sfdr_long (dB)
+     - 89.23
+     - 80.99
+     - 82.52
+     - 87.86
+   * - gmf_same_half
+     - phase_margin, hold break (deg)
+     - -162.9
+     - -148.9
+     - -163.6
+     - -166.8
+
+cm1_same_half, in ``signoff/lifsha_amp.toml``, fails LVS on the redrawn core, and
+small_boot_cap_switch and ready_short fail boot_ron and the logic bench as before.

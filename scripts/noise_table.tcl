@@ -53,13 +53,17 @@ proc row {cells} {
 # one device of each pair: the halves match to the printed digit
 set pairs {xm0 xm1a xm2p xm3p xm4p xm5p xm6p xm7p xm8p xm9p xm10p xr1p xr2p}
 
-puts "Vds above Vdsat (V), share of the output noise power (%) and drain current (uA),"
-puts "one device of each pair"
-puts ""
-puts ".. list-table::"
-puts "   :header-rows: 1"
-puts ""
-puts [row [concat device $corners]]
+# a table's title and its header row, one column a corner
+proc table_head {title} {
+    puts $title
+    puts ""
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    puts [row [concat device $::corners]]
+}
+
+table_head "Vds above Vdsat (V), share of the output noise power (%) and drain current (uA),\none device of each pair"
 foreach name $pairs {
     set cells [list $name]
     foreach corner $corners {
@@ -80,12 +84,7 @@ foreach corner $corners {
 }
 puts [row $cells]
 puts ""
-puts "Integrated output noise by device, uV (total / flicker / thermal)"
-puts ""
-puts ".. list-table::"
-puts "   :header-rows: 1"
-puts ""
-puts [row [concat device $corners]]
+table_head "Integrated output noise by device, uV (total / flicker / thermal)"
 foreach name $pairs {
     set cells [list $name]
     foreach corner $corners {

@@ -66,32 +66,32 @@ logic and flow rows name their own source.
 
 | row | limit | worst | where | source | bench |
 |---|---|---|---|---|---|
-| function (held gain) | 0.7071 to 0.7214 | 0.71401 to 0.71415 | ff_hot to ss_cold | extracted amplifier | func |
-| settle (error at 40 ns) | at most 0.5 mV | 0.102 mV | ss_cold | extracted amplifier | settle |
-| settle_mismatch | at most 0.5 mV | 0.052 mV | tt, 20 samples | extracted amplifier | settle |
-| offset (sigma, reported only) | none | 4.80 mV | tt, 20 samples | extracted amplifier | settle |
-| phase_margin (worse of the input and output breaks) | at least 55 deg | 60.1 deg | ff_hot | extracted amplifier | pm |
-| cm_phase_margin | at least 45 deg | 99.9 deg | ss_hot | extracted amplifier | pm |
+| function (held gain) | 0.7071 to 0.7214 | 0.71401 to 0.71418 | ff_hot to ss_cold | extracted amplifier | func |
+| settle (error at 40 ns) | at most 0.5 mV | 0.154 mV | ss_cold | extracted amplifier | settle |
+| settle_mismatch | at most 0.5 mV | 0.075 mV | tt, 20 samples | extracted amplifier | settle |
+| offset (sigma, reported only) | none | 4.82 mV | tt, 20 samples | extracted amplifier | settle |
+| phase_margin (worse of the input and output breaks) | at least 55 deg | 63.8 deg | ss_hot | extracted amplifier | pm |
+| cm_phase_margin | at least 45 deg | 103.2 deg | ss_hot | extracted amplifier | pm |
 | bias_start | at most 500 ns | 152 ns | ss_cold | schematic | startup |
-| sfdr | at least 64 dB | 79.3 dB | ss_cold | extracted amplifier | sfdr |
-| sfdr_stretch (tt) | at least 70 dB | 91.5 dB | tt | extracted amplifier | sfdr |
+| sfdr | at least 64 dB | 80.4 dB | ss_cold | extracted amplifier | sfdr |
+| sfdr_stretch (tt) | at least 70 dB | 89.8 dB | tt | extracted amplifier | sfdr |
 | wake_up (to the first hold marked by ready, latest of four release phases) | at most 1000 ns | 715 ns | ss_cold, ss_hot | extracted amplifier | wake |
-| wake_common_mode (at that hold) | at most 15 mV | 10.0 mV | ss_hot | extracted amplifier | wake |
+| wake_common_mode (at that hold) | at most 15 mV | 5.9 mV | ff_hot | extracted amplifier | wake |
 | pd_current | at most 1 uA | 0.018 uA | ff_hot | extracted amplifier | pd |
-| power (tt) | at most 4.0 mW | 3.96 mW | tt | extracted amplifier | power |
-| noise (estimate) | at most 250 uV | 259 uV, not met (`runs/attempts.rst`) | ff_hot | extracted amplifier | noise |
-| output_cm (held common mode) | at most 15 mV | 12.8 mV | ss_cold | extracted amplifier | func |
-| load_conductance (o1 and o2) | above 0 | 18.9 uS | ss_hot | extracted amplifier | pm |
-| load_conductance_mismatch | above 0 | 21.7 uS | tt, 20 samples | extracted amplifier | pm |
-| capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.231 mV | ff_hot | extracted amplifier | capture |
+| power (tt) | at most 4.0 mW | 3.77 mW | tt | extracted amplifier | power |
+| noise (estimate) | at most 250 uV | 223 uV (`runs/noise_budget.rst`) | ff_hot | extracted amplifier | noise |
+| output_cm (held common mode) | at most 15 mV | 8.8 mV | ss_cold | extracted amplifier | func |
+| load_conductance (o1 and o2) | above 0 | 17.9 uS | ss_hot | extracted amplifier | pm |
+| load_conductance_mismatch | above 0 | 21.2 uS | tt, 20 samples | extracted amplifier | pm |
+| capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.255 mV | ss_hot | extracted amplifier | capture |
 | capture_lead | at least 0.5 ns | 0.73 ns | ff_hot | schematic | phases |
 | phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | schematic | phases |
 | phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | schematic | phases |
 | boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | schematic | track |
 | flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
-| model_agreement (tt) | at most 3 dB | 1.02 dB | tt | model and extracted amplifier | model |
-| model_sndr (tt, stretch) | at least 60 dB | 64.0 dB | tt | model | model |
-| model_sfdr_long (4096 points, with noise) | at least 64 dB | 86.6 dB | ff_hot | model | model_long |
+| model_agreement (tt) | at most 3 dB | 0.32 dB | tt | model and extracted amplifier | model |
+| model_sndr (tt, stretch) | at least 60 dB | 65.4 dB | tt | model | model |
+| model_sfdr_long (4096 points, with noise) | at least 64 dB | 87.9 dB | ff_hot | model | model_long |
 | logic_bench | 0 failures | 0 | - | RTL and model in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | - | RTL and cells in Icarus | logic |
 | flow_setup | at least 0 ns | 8.74 ns | slow and fast | routed lifsha_ctrl | flow |
@@ -109,7 +109,7 @@ slip that the model catches (`runs/faults.rst`).
 The drawn core is judged on its own by `signoff run signoff/lifsha_amp.toml`: zero
 DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the
 hold-loop phase margin on the extracted core, the same figure as phase_margin above
-(60.1 deg at ff_hot, at least 55). The core measures 162.7 by 310.6 um, 0.051 mm².
+(63.8 deg at ss_hot, at least 55). The core measures 173.3 by 304.9 um, 0.053 mm².
 
 Open rows and parts that are not built yet are listed in `signoff/pending`, which
 `make test` prints. Each block's shortest bench was also run once at the crossings of
@@ -167,4 +167,4 @@ machine's tools are on PATH, and calls `make test`.
 | signoff/ | configurations, the copied limits, the pending list |
 | doc/ | datasheet, design review, failure notes, the plots and the layout picture |
 | crossings/ | configuration of the crossing runs, outside CI |
-| runs/ | crossing results, attempts on rows and targets that resisted, planted faults |
+| runs/ | crossing results, attempts on rows and targets that resisted, planted faults, the noise budget by device |
