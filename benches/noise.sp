@@ -122,44 +122,57 @@ end
 
 let amp = -1
 if named > 2.5
+  * The amplifier's devices by stage and kind; the stage shares and the device lines
+  * below both read these lists.
+  set s1_pfet = ( xm0 xm1a xm1b xm4p xm4n xm5p xm5n xdbp xdbpc )
+  set s1_nfet = ( xm2p xm2n xm3p xm3n xdbn xdbnc )
+  set s1_res = ( xr1p xr1n )
+  set s2_pfet = ( xm6p xm6n )
+  set s2_nfet = ( xm7p xm7n )
+  set s2_res = ( xr2p xr2n )
+  * stage 3 with the CMFB
+  set s3_pfet = ( xm9p xm9n xrp xsw1pp xsw1np xsw2pp xsw2np xsw3pp xsw3np xsw4pp xsw4np )
+  set s3_nfet = ( xm8p xm8n xm10p xm10n xrn xrt xsw1pn xsw1nn xsw2pn xsw2nn xsw3p xsw3n xsw4p xsw4n )
+  * resets, clamps and the vcmi generator
+  set sw_pfet = ( xrs1p xpd1 xpd2 xpd3 xpd4 xcmi xcmion )
+  set sw_nfet = ( xrs1n xrs2n xpd5 xpd6 xpd7 xpd8 xpd9 xpd10 xpd11 xpd12 xpd13 xpd14 xcmis xdcmi )
+
   let stage1 = 0
-  foreach d xota.xm0 xota.xm1a xota.xm1b xota.xm4p xota.xm4n xota.xm5p xota.xm5n xota.xdbp xota.xdbpc
-    let stage1 = stage1 + "onoise_total.m.$d[1].$pfet"^2
+  foreach d $s1_pfet
+    let stage1 = stage1 + "onoise_total.m.xota.$d[1].$pfet"^2
   end
-  foreach d xota.xm2p xota.xm2n xota.xm3p xota.xm3n xota.xdbn xota.xdbnc
-    let stage1 = stage1 + "onoise_total.m.$d[1].$nfet"^2
+  foreach d $s1_nfet
+    let stage1 = stage1 + "onoise_total.m.xota.$d[1].$nfet"^2
   end
-  foreach d xota.xr1p xota.xr1n
-    let stage1 = stage1 + "onoise_total_r.$d[1].rbody"^2 + "onoise_total_r.$d[1].rhead"^2
+  foreach d $s1_res
+    let stage1 = stage1 + "onoise_total_r.xota.$d[1].rbody"^2 + "onoise_total_r.xota.$d[1].rhead"^2
   end
 
   let stage2 = 0
-  foreach d xota.xm6p xota.xm6n
-    let stage2 = stage2 + "onoise_total.m.$d[1].$pfet"^2
+  foreach d $s2_pfet
+    let stage2 = stage2 + "onoise_total.m.xota.$d[1].$pfet"^2
   end
-  foreach d xota.xm7p xota.xm7n
-    let stage2 = stage2 + "onoise_total.m.$d[1].$nfet"^2
+  foreach d $s2_nfet
+    let stage2 = stage2 + "onoise_total.m.xota.$d[1].$nfet"^2
   end
-  foreach d xota.xr2p xota.xr2n
-    let stage2 = stage2 + "onoise_total_r.$d[1].rbody"^2 + "onoise_total_r.$d[1].rhead"^2
+  foreach d $s2_res
+    let stage2 = stage2 + "onoise_total_r.xota.$d[1].rbody"^2 + "onoise_total_r.xota.$d[1].rhead"^2
   end
 
-  * stage 3 with the CMFB
   let stage3 = 0
-  foreach d xota.xm9p xota.xm9n xota.xrp xota.xsw1pp xota.xsw1np xota.xsw2pp xota.xsw2np xota.xsw3pp xota.xsw3np xota.xsw4pp xota.xsw4np
-    let stage3 = stage3 + "onoise_total.m.$d[1].$pfet"^2
+  foreach d $s3_pfet
+    let stage3 = stage3 + "onoise_total.m.xota.$d[1].$pfet"^2
   end
-  foreach d xota.xm8p xota.xm8n xota.xm10p xota.xm10n xota.xrn xota.xrt xota.xsw1pn xota.xsw1nn xota.xsw2pn xota.xsw2nn xota.xsw3p xota.xsw3n xota.xsw4p xota.xsw4n
-    let stage3 = stage3 + "onoise_total.m.$d[1].$nfet"^2
+  foreach d $s3_nfet
+    let stage3 = stage3 + "onoise_total.m.xota.$d[1].$nfet"^2
   end
 
-  * resets, clamps and the vcmi generator
   let switch = 0
-  foreach d xota.xrs1p xota.xpd1 xota.xpd2 xota.xpd3 xota.xpd4 xota.xcmi xota.xcmion
-    let switch = switch + "onoise_total.m.$d[1].$pfet"^2
+  foreach d $sw_pfet
+    let switch = switch + "onoise_total.m.xota.$d[1].$pfet"^2
   end
-  foreach d xota.xrs1n xota.xrs2n xota.xpd5 xota.xpd6 xota.xpd7 xota.xpd8 xota.xpd9 xota.xpd10 xota.xpd11 xota.xpd12 xota.xpd13 xota.xpd14 xota.xcmis xota.xdcmi
-    let switch = switch + "onoise_total.m.$d[1].$nfet"^2
+  foreach d $sw_nfet
+    let switch = switch + "onoise_total.m.xota.$d[1].$nfet"^2
   end
 
   * A device missing from every group, or named twice, shows up here.
@@ -175,23 +188,23 @@ if named > 2.5
   let stage2_uv = 1e6*sqrt(stage2)
   let stage3_uv = 1e6*sqrt(stage3)
   let switch_uv = 1e6*sqrt(switch)
+
   * BY DEVICE
-  * Each amplifier device's integrated output noise, its flicker part apart (the rest
-  * is thermal: channel, gate and terminal resistances), and each current source's,
-  * cascode's and gain device's Vds above its Vdsat, and its current in uA, at the
-  * operating point. The lines
-  * are text; meas/noise.tcl sorts them and prints the smallest margin.
-  foreach d xm0 xm1a xm1b xm4p xm4n xm5p xm5n xm6p xm6n xm9p xm9n xrp xdbp xdbpc
+  * Each amplifier device's integrated output noise with its flicker part (the rest is
+  * thermal: channel, gate and terminal resistances), and each current source's,
+  * cascode's and gain device's Vds and Vdsat at the operating point, with its current
+  * in uA. The lines are text; meas/noise.tcl sorts them and prints the smallest margin.
+  foreach d $s1_pfet $s2_pfet $s3_pfet $sw_pfet
     let dtot = 1e6*"onoise_total.m.xota.$d[1].$pfet"
     let dfl = 1e6*"onoise_total.m.xota.$d[1].$pfet[1].1overf"
     echo "device $d $&dtot $&dfl"
   end
-  foreach d xm2p xm2n xm3p xm3n xm7p xm7n xm8p xm8n xm10p xm10n xrn xrt xdbn xdbnc
+  foreach d $s1_nfet $s2_nfet $s3_nfet $sw_nfet
     let dtot = 1e6*"onoise_total.m.xota.$d[1].$nfet"
     let dfl = 1e6*"onoise_total.m.xota.$d[1].$nfet[1].1overf"
     echo "device $d $&dtot $&dfl"
   end
-  foreach d xr1p xr1n xr2p xr2n
+  foreach d $s1_res $s2_res
     let dtot = 1e6*sqrt("onoise_total_r.xota.$d[1].rbody"^2 + "onoise_total_r.xota.$d[1].rhead"^2)
     let dfl = 1e6*sqrt("onoise_total_r.xota.$d[1].rbody_1overf"^2 + "onoise_total_r.xota.$d[1].rhead_1overf"^2)
     echo "device $d $&dtot $&dfl"

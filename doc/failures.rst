@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was brought up. Every figure comes from
-a ``signoff sim`` run of the named bench on the schematic, or from a scratch deck run
-the same way where the text says so.
+Each failure below was met while the design was brought up. Every figure comes from a
+``signoff sim`` run of the named bench on the schematic, or from a scratch deck run the
+same way where the text says so. The last four, met in the noise step on working trees
+between 8a094a0 and 8332826, were run on the extracted amplifier unless the text says
+schematic.
 
 CMOS switches dead at mid-rail
 ------------------------------
@@ -400,14 +402,15 @@ rises about 0.2 V from ss_cold to ss_hot, the sink's Vdsat about 0.11 V.
 
 *Fix:* sinks at W/L 24 or 25, whose lower Vdsat leaves the window open: with xdbnc at
 0.42/1.75 um, 50/2 um sinks had 0.110 V at ss_cold and their cascode 0.113 V at ss_hot,
-and the final 30/1.25 um sinks have 0.106 V and 0.116 V.
+and the final 30/1.25 um sinks have 0.106 V and 0.116 V (schematic, 8332826).
 
 Long sinks held the wake-up's common mode back
 ----------------------------------------------
 
-With the folding sinks at 50/2 um, ``wake`` read the common mode at the first hold that
-ready marks 22.6 mV from vcm at ss_hot (release phase 2), against 10.0 mV before and the
-15 mV limit; the wake-up time itself was unchanged.
+With the folding sinks at 50/2 um (commit 1880d4e), ``wake`` read the common mode at
+the first hold that ready marks 22.6 mV from vcm at ss_hot (release phase 2), against
+10.0 mV in the CI run at 466cdd3 and the 15 mV limit; the wake-up time itself was
+unchanged.
 
 *Cause:* the sinks' gates, 200 um² in all, hang on ibn, which power-down clamps to vss
 and which the bias charges with 10 uA after the release: about 100 ns at ss_hot (a

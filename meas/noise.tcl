@@ -5,7 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
-
+source [file join $here noise_log.tcl]
 
 # Prints the ten largest contributors and the smallest Vds above Vdsat.
 proc report {devices headroom onoise log} {
@@ -20,7 +20,7 @@ proc report {devices headroom onoise log} {
     puts [format "%-8s %9s %9s %9s %7s" device total_uv flick_uv therm_uv share]
     foreach entry [lrange [lsort -real -decreasing -index 1 $devices] 0 9] {
         lassign $entry name total flicker
-        set thermal [expr {sqrt(max(0.0, $total * $total - $flicker * $flicker))}]
+        set thermal [noise_log::thermal $total $flicker]
         set share [expr {100.0 * ($total / $onoise) ** 2}]
         puts [format "%-8s %9.1f %9.1f %9.1f %6.1f%%" $name $total $flicker $thermal $share]
     }
@@ -43,48 +43,15 @@ wave::main noise {
         error "usage: tclsh meas/noise.tcl"
     }
     set log [wave::runFile run.log]
-    set f [open $log]
-    set lines [split [read $f] \n]
-    close $f
+    set run [noise_log::read $log]
+    set devices [dict get $run devices]
 
-    set devices {}
-    set headroom {}
-    set onoise ""
-    set extracted 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            device {
-                lassign $words - name total flicker
-                if {[llength $words] != 4 || ![wave::isNumber $total] || ![wave::isNumber $flicker]} {
-                    error "unparsed device line: $line"
-                }
-                lappend devices [list $name $total $flicker]
-            }
-            headroom {
-                lassign $words - name vds vdsat id
-                if {[llength $words] != 5 || ![wave::isNumber $id] || ![wave::isNumber $vds] || ![wave::isNumber $vdsat]} {
-                    error "unparsed headroom line: $line"
-                }
-                lappend headroom [list $name $vds $vdsat]
-            }
-            onoise_uv {
-                set onoise [lindex $words 2]
-            }
-            note: {
-                if {[string match "*not available on the extracted*" $line]} {
-                    set extracted 1
-                }
-            }
-        }
-    }
-
-    if {$extracted} {
+    if {[dict get $run extracted]} {
         if {[llength $devices] != 0} {
             error "device lines on a run that names no stages"
         }
         puts "noise: the extracted amplifier renames its devices, so no device table"
     } else {
-        report $devices $headroom $onoise $log
+        report $devices [dict get $run headroom] [dict get $run onoise_uv] $log
     }
 }

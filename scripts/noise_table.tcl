@@ -4,8 +4,11 @@
 #   RUNDIR holds one folder a corner (tt ss_cold ss_hot ff_hot), each with the run.log
 #   of benches/noise.sp on the schematic (signoff sim ... noise --schematic).
 
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. meas wave.tcl]
+source [file join $here .. meas noise_log.tcl]
+
 set corners {tt ss_cold ss_hot ff_hot}
-set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/noise_table.tcl RUNDIR"
@@ -15,30 +18,22 @@ set dir [lindex $argv 0]
 
 foreach corner $corners {
     set log [file join $dir $corner run.log]
-    set f [open $log]
-    set text [read $f]
-    close $f
-    set found 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        lassign $words key name a b c
-        if {($key eq "device" && [llength $words] == 4) || ($key eq "headroom" && [llength $words] == 5)} {
-            foreach v [lrange $words 2 end] {
-                if {![regexp "^${number}\$" $v]} {
-                    puts stderr "$log: unparsed line: $line"
-                    exit 1
-                }
-            }
-            set data($key,$name,$corner) [lrange $words 2 end]
-            set names($key,$name) 1
-            incr found
-        } elseif {$key in {onoise_uv total_uv} && $name eq "="} {
-            set data($key,$corner) $a
-        }
+    if {[catch {noise_log::read $log} run]} {
+        puts stderr "$log: $run"
+        exit 1
     }
-    if {$found == 0 || ![info exists data(onoise_uv,$corner)] || ![info exists data(total_uv,$corner)]} {
+    if {[llength [dict get $run devices]] == 0 || ![wave::isNumber [dict get $run onoise_uv]]
+            || ![wave::isNumber [dict get $run total_uv]]} {
         puts stderr "$log: no device table (is it a schematic run?)"
         exit 1
+    }
+    foreach key {devices headroom} kind {device headroom} {
+        foreach entry [dict get $run $key] {
+            set data($kind,[lindex $entry 0],$corner) [lrange $entry 1 end]
+        }
+    }
+    foreach key {onoise_uv total_uv} {
+        set data($key,$corner) [dict get $run $key]
     }
 }
 
@@ -89,7 +84,7 @@ foreach name $pairs {
     set cells [list $name]
     foreach corner $corners {
         lassign $data(device,$name,$corner) total flicker
-        set thermal [expr {sqrt(max(0.0, $total * $total - $flicker * $flicker))}]
+        set thermal [noise_log::thermal $total $flicker]
         lappend cells [format "%.1f / %.1f / %.1f" $total $flicker $thermal]
     }
     puts [row $cells]
