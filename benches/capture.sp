@@ -1,5 +1,6 @@
 * capture: the held output sampled by a switched next stage on capture
 .include spice/lifsha.spice
+.include spice/lifsha_boot.spice
 xsha vdd 0 inp inn outp outn vcm clk pd capture ready lifsha
 cready ready 0 10f $ an ADC input pin
 vdd vdd 0 {vdd}
@@ -16,10 +17,21 @@ vinp inps 0 sin(0.9 0.35 4.53125meg)
 vinn inns 0 sin(0.9 -0.35 4.53125meg)
 
 * NEXT STAGE
-* Sampling switches on capture, 1 pF of MIM per side, cleared to vcm while capture is low
+* Sampling switches on capture, 1 pF of MIM per side, cleared to vcm while capture is low.
+* The sampling switch is the SHA's bootstrap driver on a small switch, with estimated
+* wire loads, since it stands for another block.
+.subckt next_sample vdd vss in out ph1 ph1b pd pdb
+xsw out gate in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for charge injection
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ drive at ss_hot
+xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
+cbottom bottom vss 10f
+ctop top vss 3f
+cgate gate vss 2f
+.ends next_sample
+
 xcaptureb capture 0 0 vdd vdd captureb sky130_fd_sc_hd__inv_2
-xsamplep vdd 0 outp heldp capture captureb 0 vdd lifsha_boot wsw=2 side=10 $ small for charge injection, Cboot for drive at ss_hot
-xsamplen vdd 0 outn heldn capture captureb 0 vdd lifsha_boot wsw=2 side=10
+xsamplep vdd 0 outp heldp capture captureb 0 vdd next_sample
+xsamplen vdd 0 outn heldn capture captureb 0 vdd next_sample
 xheldp heldp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
 xheldn heldn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 m=5
 cwirep heldp 0 5f
@@ -31,8 +43,8 @@ cwiren heldn 0 5f
 vclear clearsrc 0 pulse(0 {vdd} 115n 0.2n 0.2n 24.8n 100n)
 xclearb clearsrc 0 0 vdd vdd clearb sky130_fd_sc_hd__inv_2
 xclear clearb 0 0 vdd vdd clear sky130_fd_sc_hd__inv_2
-xclearp vdd 0 vcm heldp clear clearb 0 vdd lifsha_boot wsw=4 side=7
-xclearn vdd 0 vcm heldn clear clearb 0 vdd lifsha_boot wsw=4 side=7
+xclearp vdd 0 vcm heldp clear clearb 0 vdd lifsha_boot_clear
+xclearn vdd 0 vcm heldn clear clearb 0 vdd lifsha_boot_clear
 
 .control
 set num_threads=1

@@ -31,11 +31,12 @@ coutp outp vss 30f
 coutn outn vss 30f
 
 * SUMMING NODES AT DC
-* They rest at vcmi through 1e13 ohm. In a mismatch sample (MC_MM_SWITCH = 1) a
-* differential servo from the outputs joins them, so that an amplifier with offset
-* finds the hold state rather than a rail. The path is noiseless and far below 1 Hz.
+* They rest at vcmi through 1 Gohm, a pole near 55 Hz. ngspice puts 1e-12 S beside every
+* junction, so a weaker tie leaves the operating point to gmin and leakage, far below
+* vcmi. In a mismatch sample (MC_MM_SWITCH = 1) a differential servo from the outputs
+* joins them, so that an amplifier with offset finds the hold state rather than a rail.
 bdcp dcp vss v = v(vcmi) + {10*MC_MM_SWITCH}*(v(outp)-v(outn))
 bdcn dcn vss v = v(vcmi) - {10*MC_MM_SWITCH}*(v(outp)-v(outn))
-rsp sp dcp 1e13 noisy=0
-rsn sn dcn 1e13 noisy=0
+rsp sp dcp 1e9 noisy=0
+rsn sn dcn 1e9 noisy=0
 .ends lifsha_hold

@@ -64,6 +64,22 @@ if tempk < 200 | tempk > 400
   quit 1
 end
 set tempk = "$&tempk"
+echo "vcmi_v = $&v(vcmi)"
+* SUMMING NODES
+* The hold state is read at the amplifier's real input common mode only if the servo
+* holds the summing nodes at vcmi.
+let sum_offset = 1000*abs(v(sp)-v(vcmi))
+let sum_offset_n = 1000*abs(v(sn)-v(vcmi))
+if sum_offset_n > sum_offset
+  let sum_offset = sum_offset_n
+end
+echo "sp_v = $&v(sp)"
+echo "sn_v = $&v(sn)"
+echo "sum_offset_mv = $&sum_offset"
+if sum_offset > 10
+  echo "ERROR: summing nodes more than 10 mV from vcmi"
+  quit 1
+end
 
 * HOLD NOISE
 * The per-device vectors in noise2 exist only with the summary count (the last 1).
@@ -77,21 +93,36 @@ let total2 = onoise_total^2
 * Device vectors are named with dots, so they are quoted, and $d[1] stands for $d
 * because ngspice reads a following dot as part of the variable's name.
 
-* sampler and input switches, the lifsha_boot cells first
-let sampler = 0
-foreach cell xhold.xbootp xhold.xbootn xhold.xsampler.xflipap xhold.xsampler.xflipdp xhold.xsampler.xflipan xhold.xsampler.xflipdn xhold.xsampler.xclearp xhold.xsampler.xclearn xhold.xsampler.xshort
-  foreach d xtop xup1 xup2 xpass
-    let sampler = sampler + "onoise_total.m.$cell[1].$d[1].$pfet"^2
-  end
-  foreach d xsw xlow xlowpd xcasc xoff xoffpd xstart1 xstart2 xstartpd xhold xin
-    let sampler = sampler + "onoise_total.m.$cell[1].$d[1].$nfet"^2
-  end
+* SAMPLER BY NAME
+* A drawn sampler or input switch is simulated from its extraction, whose devices are
+* renumbered, so the sampler's share is named on the schematic only.
+let sampler_named = 0
+set found = "$?&onoise_total.m.xhold.xbootp.xsw.msky130_fd_pr__nfet_01v8"
+let sampler_named = sampler_named + $found
+set found = "$?&onoise_total.m.xhold.xsampler.xbpp.msky130_fd_pr__nfet_01v8"
+let sampler_named = sampler_named + $found
+if sampler_named > 0.5 & sampler_named < 1.5
+  echo "ERROR: the input switches and the sampler are not both found by name"
+  quit 1
 end
-foreach d xhold.xsampler.xclampapp xhold.xsampler.xclampanp xhold.xsampler.xclampdpp xhold.xsampler.xclampdnp
-  let sampler = sampler + "onoise_total.m.$d[1].$pfet"^2
-end
-foreach d xhold.xsampler.xbpp xhold.xsampler.xbpn xhold.xsampler.xclampapn xhold.xsampler.xclampann xhold.xsampler.xclampdpn xhold.xsampler.xclampdnn
-  let sampler = sampler + "onoise_total.m.$d[1].$nfet"^2
+let sampler = -1
+if sampler_named > 1.5
+  let sampler = 0
+  foreach cell xhold.xbootp xhold.xbootn xhold.xsampler.xflipap xhold.xsampler.xflipdp xhold.xsampler.xflipan xhold.xsampler.xflipdn xhold.xsampler.xclearp xhold.xsampler.xclearn xhold.xsampler.xshort
+    let sampler = sampler + "onoise_total.m.$cell[1].xsw.$nfet"^2
+    foreach d xtop xup1 xup2 xpass
+      let sampler = sampler + "onoise_total.m.$cell[1].xdrive.$d[1].$pfet"^2
+    end
+    foreach d xlow xlowpd xcasc xoff xoffpd xstart1 xstart2 xstartpd xhold xin
+      let sampler = sampler + "onoise_total.m.$cell[1].xdrive.$d[1].$nfet"^2
+    end
+  end
+  foreach d xhold.xsampler.xclampapp xhold.xsampler.xclampanp xhold.xsampler.xclampdpp xhold.xsampler.xclampdnp
+    let sampler = sampler + "onoise_total.m.$d[1].$pfet"^2
+  end
+  foreach d xhold.xsampler.xbpp xhold.xsampler.xbpn xhold.xsampler.xclampapn xhold.xsampler.xclampann xhold.xsampler.xclampdpn xhold.xsampler.xclampdnn
+    let sampler = sampler + "onoise_total.m.$d[1].$nfet"^2
+  end
 end
 
 let bias = 0
@@ -179,6 +210,10 @@ if named > 2.5
   let amp = stage1 + stage2 + stage3 + switch
   let closure = (amp + sampler + bias)/total2
   echo "group_closure = $&closure"
+  if sampler_named < 1.5
+    echo "ERROR: the amplifier is named but the sampler is not"
+    quit 1
+  end
   if total2 <= 0 | abs(closure-1) > 0.01
     echo "ERROR: shares do not add up to onoise_total"
     quit 1
@@ -227,21 +262,34 @@ if named > 2.5
   echo "stage3_uv = $&stage3_uv"
   echo "switch_uv = $&switch_uv"
 else
-  echo "note: the stage shares are not available on the extracted amplifier; amp_uv is what the sampler and the bias leave of onoise_total"
-  let amp = total2 - sampler - bias
+  if sampler_named > 1.5
+    echo "note: the stage shares are not available on the extracted amplifier; amp_uv is what the sampler and the bias leave of onoise_total"
+    let amp = total2 - sampler - bias
+  else
+    echo "note: the amplifier, the sampler and the input switches are extracted; path_uv is what the bias leaves of onoise_total"
+    let path = total2 - bias
+    if total2 <= 0 | path <= 0 | bias <= 0
+      echo "ERROR: a noise share is not positive"
+      quit 1
+    end
+    let path_uv = 1e6*sqrt(path)
+    echo "path_uv = $&path_uv"
+  end
 end
 
-if total2 <= 0 | amp <= 0 | sampler <= 0 | bias <= 0
-  echo "ERROR: a noise share is not positive"
-  quit 1
-end
-let sampler_uv = 1e6*sqrt(sampler)
 let bias_uv = 1e6*sqrt(bias)
-let amp_uv = 1e6*sqrt(amp)
-let onoise_uv = 1e6*sqrt(total2)
-echo "sampler_uv = $&sampler_uv"
 echo "bias_uv = $&bias_uv"
-echo "amp_uv = $&amp_uv"
+if amp > -0.5
+  if total2 <= 0 | amp <= 0 | sampler <= 0 | bias <= 0
+    echo "ERROR: a noise share is not positive"
+    quit 1
+  end
+  let sampler_uv = 1e6*sqrt(sampler)
+  let amp_uv = 1e6*sqrt(amp)
+  echo "sampler_uv = $&sampler_uv"
+  echo "amp_uv = $&amp_uv"
+end
+let onoise_uv = 1e6*sqrt(total2)
 echo "onoise_uv = $&onoise_uv"
 set onoise_uv = "$&onoise_uv"
 

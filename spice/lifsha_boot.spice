@@ -1,18 +1,4 @@
-.subckt lifsha_boot vdd vss in out ph1 ph1b pd pdb wsw=30 side=17
-
-* SWITCH
-* wsw and side scale the switch and Cboot, so the sampler reuses this cell for its own
-* mid-rail switches.
-xsw out gate in vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ 41 ohm at ss_cold, 53 at ss_hot
-
-* BOOTSTRAP CAPACITOR
-xcb top bottom sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ 0.59 pF, about 10x the switch gate
-cbottom bottom vss {0.05*2e-15*(side+0.15)*(side+0.15)} $ bottom-plate parasitic, 5%
-ctop top vss 3f
-cgate gate vss 2f
-cx x vss 1f
-cmid mid vss 1f
-cxs xs vss 1f
+.subckt lifsha_boot_drive vdd vss gate top bottom in ph1 ph1b pd pdb
 
 * PRECHARGE, switch off or pd
 xtop top gate vdd top sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ recharges Cboot in a few ns
@@ -37,4 +23,25 @@ xhold x gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xpass gate x top top sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate up in 0.3 ns
 xin bottom gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+.ends lifsha_boot_drive
+
+* SWITCHES
+* Each size is its own cell with its own layout, because an extracted netlist takes no
+* parameters. Cboot is about ten times the gate it drives.
+.subckt lifsha_boot vdd vss in out ph1 ph1b pd pdb
+xsw out gate in vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 41 ohm at ss_cold, 53 at ss_hot
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.59 pF
+xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
 .ends lifsha_boot
+
+.subckt lifsha_boot_flip vdd vss in out ph1 ph1b pd pdb
+xsw out gate in vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 101 ohm at ss_cold, 131 at ss_hot
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
+.ends lifsha_boot_flip
+
+.subckt lifsha_boot_clear vdd vss in out ph1 ph1b pd pdb
+xsw out gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF cleared in 48 ns with margin
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
+.ends lifsha_boot_clear

@@ -1,3 +1,5 @@
+.include lifsha_boot.spice
+
 .subckt lifsha_sampler vdd vss ap an sp sn outp outn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b pd pdb
 
 * C1, TEN UNITS, top plate on the summing node
@@ -32,40 +34,24 @@ xcdn2 sn dn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcdn3 sn dn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xcdn4 sn dn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* BOTTOM PLATES AND WIRES
-* The model has no bottom-plate parasitic. We take 10 fF a unit (5%), which allows for
-* metal 2 routing under the plate; metal 3 over field alone would give about 3 fF.
-cplateap ap vss 100f
-cplatean an vss 100f
-cplatedp dp vss 40f
-cplatedn dn vss 40f
-cwireap ap vss 5f
-cwirean an vss 5f
-cwiredp dp vss 3f
-cwiredn dn vss 3f
-cwiresp sp vss 4f
-cwiresn sn vss 4f
-cwireoutp outp vss 5f
-cwireoutn outn vss 5f
-
 * BOTTOM-PLATE SWITCHES, sampling instant
 xbpp sp ph1e vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ under 200 ohm at ss_cold, vcmi 0.6 V
 xbpn sn ph1e vcmi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FLIP SWITCHES
-* Bootstrapped (lifsha_boot) from the output side. A transmission gate of 10/20 um has
+* Bootstrapped (lifsha_boot_flip) from the output side. A transmission gate of 10/20 um has
 * about 34 kohm at 0.9 V at ss_cold, so a CMOS flip switch would open the hold loop there.
-xflipap vdd vss outp ap ph2 ph2b pd pdb lifsha_boot wsw=14 side=12 $ 101 ohm at ss_cold, 131 at ss_hot
-xflipdp vdd vss outp dp ph2 ph2b pd pdb lifsha_boot wsw=14 side=12
-xflipan vdd vss outn an ph2 ph2b pd pdb lifsha_boot wsw=14 side=12
-xflipdn vdd vss outn dn ph2 ph2b pd pdb lifsha_boot wsw=14 side=12
+xflipap vdd vss outp ap ph2 ph2b pd pdb lifsha_boot_flip $ 101 ohm at ss_cold, 131 at ss_hot
+xflipdp vdd vss outp dp ph2 ph2b pd pdb lifsha_boot_flip
+xflipan vdd vss outn an ph2 ph2b pd pdb lifsha_boot_flip
+xflipdn vdd vss outn dn ph2 ph2b pd pdb lifsha_boot_flip
 
 * CD CLEAR AND OUTPUT SHORT
 * Bootstrapped too, as both pass levels near 0.9 V. The short closes on ph1, which rises
 * after the late fall of ph2, so the next stage has already taken its sample on capture.
-xclearp vdd vss vcm dp ph1 ph1b pd pdb lifsha_boot wsw=4 side=7 $ 0.4 pF cleared in 48 ns with margin
-xclearn vdd vss vcm dn ph1 ph1b pd pdb lifsha_boot wsw=4 side=7
-xshort vdd vss outn outp ph1 ph1b pd pdb lifsha_boot wsw=4 side=7
+xclearp vdd vss vcm dp ph1 ph1b pd pdb lifsha_boot_clear $ 0.4 pF cleared in 48 ns with margin
+xclearn vdd vss vcm dn ph1 ph1b pd pdb lifsha_boot_clear
+xshort vdd vss outn outp ph1 ph1b pd pdb lifsha_boot_clear
 
 * POWER-DOWN CLAMPS
 * The bootstrapped switches are all off in pd, so the plates go to vcm through their own
