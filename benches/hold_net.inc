@@ -31,12 +31,14 @@ coutp outp vss 30f
 coutn outn vss 30f
 
 * SUMMING NODES AT DC
-* They rest at vcmi through 1 Gohm, a pole near 55 Hz. ngspice puts 1e-12 S beside every
-* junction, so a weaker tie leaves the operating point to gmin and leakage, far below
-* vcmi. In a mismatch sample (MC_MM_SWITCH = 1) a differential servo from the outputs
-* joins them, so that an amplifier with offset finds the hold state rather than a rail.
+* They rest at vcmi through 300 Mohm, a pole near 180 Hz, below the lowest frequency
+* read. ngspice puts 1e-12 S beside every junction, so a much weaker tie leaves the
+* operating point to gmin and leakage: through 1 Gohm the junction leakage at ff_hot
+* already moved them 9 mV. In a mismatch sample (MC_MM_SWITCH = 1) a differential servo
+* from the outputs joins them, so that an amplifier with offset finds the hold state
+* rather than a rail.
 bdcp dcp vss v = v(vcmi) + {10*MC_MM_SWITCH}*(v(outp)-v(outn))
 bdcn dcn vss v = v(vcmi) - {10*MC_MM_SWITCH}*(v(outp)-v(outn))
-rsp sp dcp 1e9 noisy=0
-rsn sn dcn 1e9 noisy=0
+rsp sp dcp 3e8 noisy=0
+rsn sn dcn 3e8 noisy=0
 .ends lifsha_hold

@@ -67,17 +67,14 @@ set tempk = "$&tempk"
 echo "vcmi_v = $&v(vcmi)"
 * SUMMING NODES
 * The hold state is read at the amplifier's real input common mode only if the servo
-* holds the summing nodes at vcmi.
-let sum_offset = 1000*abs(v(sp)-v(vcmi))
-let sum_offset_n = 1000*abs(v(sn)-v(vcmi))
-if sum_offset_n > sum_offset
-  let sum_offset = sum_offset_n
-end
+* holds the summing nodes' common mode at vcmi. Their difference is the offset that a
+* mismatch sample's servo adds.
+let sum_offset = 1000*abs((v(sp)+v(sn))/2-v(vcmi))
 echo "sp_v = $&v(sp)"
 echo "sn_v = $&v(sn)"
 echo "sum_offset_mv = $&sum_offset"
 if sum_offset > 10
-  echo "ERROR: summing nodes more than 10 mV from vcmi"
+  echo "ERROR: summing nodes' common mode more than 10 mV from vcmi"
   quit 1
 end
 

@@ -136,7 +136,7 @@ set strip_width  0.5
 # on top of the capacitor itself, so the top contact covers only part of the plate.
 set plate_contact 30      ;# percent of the plate width
 
-set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/lifsha_amp.gds"}]
+set output build/gds/lifsha_amp.gds
 
 # HELPERS
 proc grid {value} {

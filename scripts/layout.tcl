@@ -1,28 +1,35 @@
-# make layout: draws the amplifier core in Magic and writes its GDS.
+# make layout: draws the bootstrapped switches, the sampler and the amplifier core in
+# Magic and writes their GDS. The sampler places the switch cells, so they come first.
 
-set gds build/gds/lifsha_amp.gds
-set log build/gds/lifsha_amp.log
 set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-
-file mkdir [file dirname $gds]
-file delete -force $gds
+set drawings {
+    lifsha_boot     {lifsha_boot lifsha_boot_flip lifsha_boot_clear}
+    lifsha_sampler  {lifsha_sampler}
+    lifsha_amp      {lifsha_amp}
+}
+file mkdir build/gds
 
 # Magic keeps reading commands after a failed script, so stdin is closed and the
 # GDS itself is the proof that the script ran to its end.
-set env(LAYOUT_GDS) $gds
-catch {exec magic -dnull -noconsole -rcfile $rc layout/lifsha_amp.tcl < /dev/null > $log 2>@1}
+foreach {script cells} $drawings {
+    foreach cell $cells {file delete -force build/gds/$cell.gds}
+    set log build/gds/$script.log
+    catch {exec magic -dnull -noconsole -rcfile $rc layout/$script.tcl < /dev/null > $log 2>@1}
 
-set channel [open $log r]
-set lines [split [read $channel] "\n"]
-close $channel
-foreach line $lines {
-    if {[regexp {^(layout:|Error)} $line]} {puts $line}
+    set channel [open $log r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    foreach line $lines {
+        if {[regexp {^(layout:|Error)} $line]} {puts $line}
+    }
+    foreach cell $cells {
+        if {![file exists build/gds/$cell.gds]} {
+            puts stderr "layout: magic wrote no build/gds/$cell.gds, see $log"
+            exit 1
+        }
+        puts "layout: wrote build/gds/$cell.gds"
+    }
 }
-if {![file exists $gds]} {
-    puts stderr "layout: magic wrote no GDS, see $log"
-    exit 1
-}
-puts "layout: wrote $gds"
 
 # EXTRACTION
 # Magic's merged extraction of the core, the netlist that the benches simulate. Its

@@ -36,12 +36,12 @@ xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
 
 .subckt lifsha_boot_flip vdd vss in out ph1 ph1b pd pdb
 xsw out gate in vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 101 ohm at ss_cold, 131 at ss_hot
-xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 12 um read 149 ohm drawn at ss_hot
 xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
 .ends lifsha_boot_flip
 
 .subckt lifsha_boot_clear vdd vss in out ph1 ph1b pd pdb
 xsw out gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF cleared in 48 ns with margin
-xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 7 um read 2.6 kohm drawn at 0.9 V, ss_cold
 xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
 .ends lifsha_boot_clear
