@@ -263,7 +263,7 @@ else
     echo "note: the stage shares are not available on the extracted amplifier; amp_uv is what the sampler and the bias leave of onoise_total"
     let amp = total2 - sampler - bias
   else
-    echo "note: the amplifier, the sampler and the input switches are extracted; path_uv is what the bias leaves of onoise_total"
+    echo "note: the stage shares are not available on the extracted amplifier, sampler and input switches; path_uv is what the bias leaves of onoise_total"
     let path = total2 - bias
     if total2 <= 0 | path <= 0 | bias <= 0
       echo "ERROR: a noise share is not positive"

@@ -128,7 +128,7 @@ set block_inset     1.8   ;# from a transistor block's edge to its first gate pi
 set plate_contact 30      ;# percent of the plate width
 set plate_offset  0.73    ;# plate centre left of the origin of the kit's unit cell
 
-set output [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/lifsha_sampler.gds"}]
+set output build/gds/lifsha_sampler.gds
 
 # HELPERS
 proc grid {value} {

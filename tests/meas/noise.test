@@ -46,6 +46,12 @@ test noise-extracted {an extracted amplifier prints no table and no figure} -bod
     signals::run $folder noise
 } -result {0 {noise: the extracted amplifier renames its devices, so no device table} {}}
 
+test noise-extracted-path {an extracted signal path prints no table and no figure} -body {
+    set folder [signals::folder]
+    noiseLog $folder {{note: the stage shares are not available on the extracted amplifier, sampler and input switches; path_uv is what the bias leaves of onoise_total}}
+    signals::run $folder noise
+} -result {0 {noise: the extracted amplifier renames its devices, so no device table} {}}
+
 test noise-extracted-devices {device lines beside the extracted note} -body {
     set folder [signals::folder]
     noiseLog $folder [concat {{note: the stage shares are not available on the extracted amplifier}} $schematic]
