@@ -437,3 +437,81 @@ width the layout chooses.
 *Fix:* the sinks are 24 fingers of 1.25/1.25 um each, and the diode is one such finger,
 in the schematic as in the layout (m=24), so the ratio is 24 at every corner: 231 uA at
 tt, 3.76 mW.
+
+The notes below were met while the sampler and the bootstrapped switches were drawn,
+on working trees between 6abdc09 and a51c86f. Their figures come from the boot and
+ratio benches on the extracted cells, from scratch copies of the boot bench, and from
+``signoff run`` of the two new configurations, as each note says.
+
+Drawn flip and clear switches lost their boost
+----------------------------------------------
+
+Drawn with the bootstrap capacitors of the schematic (12 um a side for the flip switch,
+7 um for the clear and short), the extracted flip switch read 117 ohm at ss_cold and
+149 ohm at ss_hot over 0.55 to 1.25 V, against 99 and 129 ohm for its schematic, and
+the clear read 2.6 kohm at 0.9 V and ss_cold against 0.66 kohm (a scratch copy of
+the boot bench on each cell).
+
+*Cause:* the driver is the same in every switch size, and its drawn wiring adds about
+10 fF to the boosted gate. Against a small Cboot that divides the boost, and the clear
+switch, which already ran near its threshold, was hit hardest: its gate wiring was
+9.5% of its Cboot.
+
+*Fix:* Cboot of 14 um a side for the flip switch and 9 um for the clear and short.
+The boot bench reads 124.8 ohm for the flip switch and 788 ohm for the clear at
+ss_hot over 0.65 to 1.15 V, and lifsha_boot.toml now holds both to a row.
+
+Bootstrap capacitor shorted in the first drawing
+------------------------------------------------
+
+The first extraction of the drawn switch found no Cboot, and its top and bottom nets
+were one net.
+
+*Cause:* the kit's MIM generator centres the plate together with its contact column,
+so the plate sits 0.73 um left of the cell's origin, and the via meant for the bottom
+plate's strap landed on the top plate.
+
+*Fix:* the plate is placed by that offset, and other third metal is kept 1.34 um from
+it.
+
+Input switch over its limit in the first drawing
+------------------------------------------------
+
+The first drawn input switch read 61.8 ohm at ss_hot, over the 60 ohm of boot_ron.
+
+*Cause:* 3 um fingers read about 9% more on-resistance in the kit's models than one
+30 um device, and the drawn gate wiring added about 5 ohm more.
+
+*Fix:* six 5 um fingers, a smaller n-well and a shorter top-plate strap, 57.0 ohm at
+ss_hot in ``track`` on the extracted cells.
+
+MIM spacing and off-grid vias in the sampler
+--------------------------------------------
+
+Magic's rules flagged capm.11 in the first array, and the first LVS of the sampler
+failed on the mirrored right-hand transistor blocks (xbpn's gate and drain, the right
+PMOS clamps' well and sources).
+
+*Cause:* with a 1.0 um gap between plate columns each plate stood 1.2 um from its
+neighbour's bottom plate, under the 1.34 um rule. The mirrored blocks put via centres
+off the 5 nm grid, where a second via shrank to 0.275 um and Magic wrote no cut into
+the GDS.
+
+*Fix:* a 1.4 um column gap, and via centres snapped to the grid before the cut is
+sized.
+
+Hold-state servo too weak at ff_hot
+-----------------------------------
+
+With the summing nodes tied to vcmi through 1 Gohm, as first planned, their common mode
+sat 9.0 mV from vcmi at ff_hot (``noise`` on the schematic sampler), and 15 of 20
+mismatch samples of ``pm`` at ff_hot failed the first form of the check, which held
+each summing node to 10 mV.
+
+*Cause:* the junction leakage of the switches on the summing nodes at 85 C, about
+9 pA, drops 9 mV across 1 Gohm. In a mismatch sample the servo also moves the two
+nodes apart by the amplifier's offset, on purpose.
+
+*Fix:* 300 Mohm (a pole near 180 Hz, below the lowest frequency that pm and noise
+read), which leaves 2.7 mV at ff_hot and moved the noise total by 0.01 uV, and the
+check holds the nodes' common mode to vcmi.

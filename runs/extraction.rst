@@ -406,5 +406,59 @@ Not run
   and per-finger samples 1 to 3 the hold loop's transient kick did not settle
   (dmfinal 0.41 to 1.32 V either way, dm_stable 0), and dm_pm_deg read -63 to -69
   deg where it was measured. Merged sample 6 settled. The per-finger netlist shows it
-  as the merged one does, so merging does not cause it. We have not looked into it
-  further.
+  as the merged one does, so merging does not cause it. Its cause is in "The
+  hold-state operating point" below.
+
+The hold-state operating point
+------------------------------
+
+``benches/hold_net.inc`` tied the summing nodes of the hold-state benches (pm and
+noise) to vcmi through 1e13 ohm. ngspice puts 1e-12 S beside every junction, a hundred
+times more, so gmin and leakage set those nodes: the CI run at 6abdc09 read them at
+0.042, 0.015 and 0.021 V at tt, ss_cold and ff_hot, against vcmi of 0.254, 0.153 and
+0.357 V. pm and noise therefore read the amplifier 0.1 to 0.3 V below its input common
+mode. In a mismatch sample at ff_hot the operating point that the transient started
+from put the outputs 0.38 to 0.46 V apart, and the kick test read that start as an
+unsettled loop although the kick itself died away. That is the finding above.
+
+The tie is now 300 Mohm, a pole near 180 Hz, below the lowest frequency that either
+bench reads. 1 Gohm was tried first and left the summing nodes' common mode 9.0 mV
+from vcmi at ff_hot, the switch junctions' leakage at 85 C (``doc/failures.rst``).
+Both benches print vcmi, sp and sn, and fail when the common mode of sp and sn is more
+than 10 mV from vcmi. The mismatch servo still moves the two nodes apart by the
+amplifier's offset.
+
+The mismatch run at the two corners that CI does not sample, on the extracted input
+switches, sampler and amplifier at a51c86f, is ``signoff sim signoff/lifsha.toml pm
+--corner CORNER --samples 20``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure over 20 samples
+     - ss_cold
+     - ff_hot
+   * - dm_pm_deg (the worse of the input and output breaks)
+     - 61.7 to 71.4
+     - 60.8 to 68.1
+   * - cm_pm_deg
+     - 109.4 to 112.6
+     - 102.7 to 105.2
+   * - dm_kick_ratio, late over early window
+     - 2.8e-6 to 1.1e-4
+     - 1.4e-7 to 7.0e-6
+   * - dmfinal, the output difference after the kick, mV
+     - -0.60 to 0.50
+     - -0.50 to 0.46
+   * - summing nodes' common mode from vcmi, mV
+     - 0.17 to 0.20
+     - 1.46 to 1.52
+   * - load_g_us
+     - 17.4 to 20.2
+     - 29.5 to 35.3
+
+Every sample is stable, and every kick comes back within 0.6 mV. Earlier runs on the
+schematic sampler and switches read 62.5 to 71.9 deg at ss_cold (with 1 Gohm) and
+61.6 to 68.9 deg at ff_hot (with 300 Mohm). At tt the nominal phase margin read 66.8
+deg on the schematic sampler with 1 Gohm and 66.1 deg on the extracted one; the nominal
+figures at every corner are in the table of the next section.

@@ -15,10 +15,14 @@ right-half-plane zero at no extra current. The local common-mode loads of stages
 2 sense through resistor pairs, and the switched-capacitor CMFB takes its reference from
 a fifth-scale replica of the output stage. Every block is hand-written SPICE on
 nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and sky130_fd_sc_hd cells. The
-amplifier core is drawn by a Magic Tcl script, and every row below runs on its
-extracted netlist, with parallel fingers merged (`runs/extraction.rst`).
+signal path is drawn by three Magic Tcl scripts: the amplifier core, the sampler with
+its capacitor array and its flip, clear and short switches, and the bootstrapped switch
+in its three sizes. Every row below runs on their extracted netlists, the amplifier's
+with parallel fingers merged (`runs/extraction.rst`).
 
 ![The drawn amplifier core](doc/lifsha_amp_layout.png)
+
+![The drawn sampler](doc/lifsha_sampler_layout.png)
 
 ```
             clk   pd
@@ -119,14 +123,15 @@ the ranges (fast and hot at 1.62 V, passives against transistors) with
 ## Use
 
 ```
-make layout      # draws the amplifier core, build/gds/lifsha_amp.gds, and extracts it with
-                 # parallel fingers merged, build/extracted_merged/lifsha_amp.spice
+make layout      # draws the switches, the sampler and the amplifier core, build/gds/, and
+                 # extracts the core with parallel fingers merged,
+                 # build/extracted_merged/lifsha_amp.spice
 make ctrl        # synthesises lifsha_ctrl, build/spice/lifsha_ctrl.spice for the benches
 make sim         # func and sfdr at typical, with their figures
 make flow        # lifsha_ctrl through the stock OpenROAD flow, with its slacks
 make test        # layout, logic netlist, unit tests, signoff run on every configuration,
                  # pending list, CPU time of every bench and of the whole run
-make layout-png  # doc/lifsha_amp_layout.png from the built GDS
+make layout-png  # the layout pictures in doc/ from the built GDS
 make plots       # the datasheet's curves from the last signoff run (needs gnuplot)
 ```
 
@@ -139,9 +144,8 @@ machine's tools are on PATH, and calls `make test`.
   is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
   everything that failed is listed in `signoff/pending`.
 - ngspice 45, driven by `signoff`, with the kit under `$PDK_ROOT`.
-- Magic, which draws the core from `layout/lifsha_amp.tcl` with the kit's device
-  generators, and which `signoff` also uses with Netgen and KLayout for DRC, LVS and
-  extraction.
+- Magic, which draws the cells from `layout/` with the kit's device generators, and
+  which `signoff` also uses with Netgen and KLayout for DRC, LVS and extraction.
 - tclsh 8.6 with tcllib (math::fourier, tcltest) for the measurement scripts in
   `meas/` and their tests in `tests/`.
 - `$PYTHON_EXE` with the klayout module, only for `make layout-png`.
@@ -160,7 +164,7 @@ machine's tools are on PATH, and calls `make test`.
 | tb/ | the logic bench around the model and the reset test, in Icarus |
 | flow/ | the OpenROAD flow configuration, constraints and script for lifsha_ctrl |
 | scripts/ | make recipes, the logic netlist writer, the plot script |
-| layout/ | Magic Tcl script of the amplifier core, with its table of sizes |
+| layout/ | Magic Tcl scripts of the amplifier core, the sampler and the bootstrapped switch, each with its table of sizes |
 | benches/ | ngspice decks, one for each bench |
 | meas/ | Tcl measurement scripts |
 | tests/ | unit tests of the scripts, planted faults |
