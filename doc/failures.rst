@@ -515,3 +515,24 @@ nodes apart by the amplifier's offset, on purpose.
 *Fix:* 300 Mohm (a pole near 180 Hz, below the lowest frequency that pm and noise
 read), which leaves 2.7 mV at ff_hot and moved the noise total by 0.01 uV, and the
 check holds the nodes' common mode to vcmi.
+
+Model bench stopped on the drawn sampler's inner nets
+-----------------------------------------------------
+
+The first clean-clone run of ``.ci/run`` with the sampler drawn (at 9832248) gave no
+value for model_agreement and model_sfdr_long: the model bench's noise deck found no
+operating point ("singular matrix: check node xhold.xsampler.xflipdp.bottom"), and both
+planted faults on model_sfdr_long were judged as catching nothing. Every other row was
+met.
+
+*Cause:* ``benches/hold_net.inc`` names the bootstrap plates of the flip switches as in
+the schematic, ``xsampler.xflipap.top``. signoff writes that name as the flat extraction
+names the net, ``xsampler.xflipap_top``, in the decks it runs, but the model bench
+writes its own decks, and there the name made a new, floating node. The sampler was
+drawn after the model bench had last run, and the boot and ratio benches, which were run
+while drawing, name no inner net.
+
+*Fix:* the model bench writes a path that enters a flat cell as the extraction names it
+(``bench::flatNames`` in ``model/bench.tcl``, with its tests in
+``tests/meas/bench.test``); its noise deck then reads 189.8 uV at tt, as the noise
+bench does.

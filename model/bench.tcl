@@ -72,6 +72,110 @@ proc bench::expand {path cells {depth 0}} {
     return $out
 }
 
+# A bench names inner nets as in the schematic, xsampler.xflipap.top. A drawn cell is
+# simulated as its flat extraction, where the net top of the inner instance xflipap is
+# the one net xflipap_top. A path that enters such a cell, one whose body has no instance
+# of a subcircuit that the netlist or the deck defines, is written as the extraction
+# names it; every other path is left as it is.
+
+proc bench::joinContinued {lines} {
+    set out {}
+    foreach line $lines {
+        if {[string match +* [string trimleft $line]] && [llength $out]} {
+            lset out end "[lindex $out end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# Instances of each subcircuit, instance to cell, lower case; the top level is ""
+proc bench::instances {lines} {
+    set table [dict create {} {}]
+    set cell {}
+    foreach line [joinContinued $lines] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words]} {
+            continue
+        }
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set table $cell {}
+        } elseif {$first eq ".ends"} {
+            set cell {}
+        } elseif {[string match x* $first]} {
+            set named [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            dict set table $cell $first [lindex $named end]
+        }
+    }
+    return $table
+}
+
+proc bench::flatPath {path context table} {
+    set parts [split [string tolower $path] .]
+    set cell $context
+    for {set i 0} {$i < [llength $parts] - 1} {incr i} {
+        set inner [dict get $table $cell]
+        if {![dict exists $inner [lindex $parts $i]]} {
+            return $path
+        }
+        set cell [dict get $inner [lindex $parts $i]]
+        if {![dict exists $table $cell]} {
+            return $path
+        }
+        set flat 1
+        foreach used [dict values [dict get $table $cell]] {
+            if {[dict exists $table $used]} {
+                set flat 0
+            }
+        }
+        if {$flat} {
+            if {[llength $parts] - $i < 3} {
+                return $path
+            }
+            set pieces [split $path .]
+            return "[join [lrange $pieces 0 $i] .].[join [lrange $pieces [expr {$i + 1}] end] _]"
+        }
+    }
+    return $path
+}
+
+proc bench::flatNames {body netlist} {
+    set channel [open $netlist r]
+    set defined [split [read $channel] \n]
+    close $channel
+    set table [instances [concat $defined $body]]
+    set out {}
+    set context {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set context [lindex $words 1]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set context {}
+        }
+        if {[string match {\**} [string trimleft $line]]} {
+            lappend out $line
+            continue
+        }
+        set written {}
+        set at 0
+        foreach span [regexp -all -inline -indices {[A-Za-z_][\w]*(?:\.\w+){2,}} $line] {
+            lassign $span first last
+            if {$first > 0 && [regexp {[\w.@&]} [string index $line [expr {$first - 1}]]]} {
+                continue
+            }
+            append written [string range $line $at [expr {$first - 1}]] \
+                [flatPath [string range $line $first $last] $context $table]
+            set at [expr {$last + 1}]
+        }
+        lappend out "$written[string range $line $at end]"
+    }
+    return $out
+}
+
 # A run is started and then finished, so that runs can go side by side
 proc bench::start {name path {options {}}} {
     set folder [file join [setting SIGNOFF_DIR] $name]
@@ -80,7 +184,7 @@ proc bench::start {name path {options {}}} {
     set netlist [setting SIGNOFF_NETLIST]
     set cells [cellsOf $netlist]
 
-    set body [expand $path $cells]
+    set body [flatNames [expand $path $cells] $netlist]
     set deck [list "* model bench: $name" ".include $header" {*}$options ".include $netlist" \
         {*}[lrange $body 1 end] .end]
     set channel [open [file join $folder run.sp] w]
