@@ -193,39 +193,39 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - bench
    * - function (held gain)
      - 0.7071 to 0.7214
-     - 0.71401 to 0.71418
+     - 0.71416 to 0.71431
      - ff_hot to ss_cold
-     - extracted amplifier
+     - extracted signal path
      - func
    * - settle (error at 40 ns)
      - at most 0.5 mV
-     - 0.154 mV
+     - 0.168 mV
      - ss_cold
-     - extracted amplifier
+     - extracted signal path
      - settle
    * - settle_mismatch
      - at most 0.5 mV
-     - 0.075 mV
+     - 0.096 mV
      - tt, 20 samples
-     - extracted amplifier
+     - extracted signal path
      - settle
    * - offset (sigma, reported only)
      - none
-     - 4.82 mV
+     - 4.64 mV
      - tt, 20 samples
-     - extracted amplifier
+     - extracted signal path
      - settle
    * - phase_margin (worse of the input and output breaks)
      - at least 55 deg
-     - 63.8 deg
+     - 64.4 deg
      - ss_hot
-     - extracted amplifier
+     - extracted signal path
      - pm
    * - cm_phase_margin
      - at least 45 deg
-     - 103.2 deg
+     - 103.1 deg
      - ss_hot
-     - extracted amplifier
+     - extracted signal path
      - pm
    * - bias_start
      - at most 500 ns
@@ -235,69 +235,69 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - startup
    * - sfdr
      - at least 64 dB
-     - 80.4 dB
+     - 78.6 dB
      - ss_cold
-     - extracted amplifier
+     - extracted signal path
      - sfdr
    * - sfdr_stretch (tt)
      - at least 70 dB
-     - 89.8 dB
+     - 89.4 dB
      - tt
-     - extracted amplifier
+     - extracted signal path
      - sfdr
    * - wake_up (to the first hold marked by ready, latest of four release phases)
      - at most 1000 ns
      - 715 ns
      - ss_cold, ss_hot
-     - extracted amplifier
+     - extracted signal path
      - wake
    * - wake_common_mode (at that hold)
      - at most 15 mV
-     - 5.9 mV
-     - ff_hot
-     - extracted amplifier
+     - 6.7 mV
+     - ss_hot
+     - extracted signal path
      - wake
    * - pd_current
      - at most 1 uA
      - 0.018 uA
      - ff_hot
-     - extracted amplifier
+     - extracted signal path
      - pd
    * - power (tt)
      - at most 4.0 mW
-     - 3.77 mW
+     - 3.79 mW
      - tt
-     - extracted amplifier
+     - extracted signal path
      - power
    * - noise (estimate)
      - at most 250 uV
-     - 223 uV
+     - 221 uV
      - ff_hot
-     - extracted amplifier
+     - extracted signal path
      - noise
    * - output_cm (held common mode)
      - at most 15 mV
-     - 8.8 mV
+     - 8.7 mV
      - ss_cold
-     - extracted amplifier
+     - extracted signal path
      - func
    * - load_conductance (o1 and o2)
      - above 0
-     - 17.9 uS
+     - 17.8 uS
      - ss_hot
-     - extracted amplifier
+     - extracted signal path
      - pm
    * - load_conductance_mismatch
      - above 0
      - 21.2 uS
      - tt, 20 samples
-     - extracted amplifier
+     - extracted signal path
      - pm
    * - capture_error (switched 1 pF next stage)
      - at most 0.5 mV
-     - 0.255 mV
+     - 0.248 mV
      - ss_hot
-     - extracted amplifier
+     - extracted signal path
      - capture
    * - capture_lead
      - at least 0.5 ns
@@ -319,21 +319,21 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - phases
    * - boot_ron
      - at most 60 ohm
-     - 53.5 ohm
+     - 57.0 ohm
      - ss_hot
-     - schematic
+     - extracted switches
      - track
    * - flip_ron
      - at most 150 ohm
-     - 132 ohm
+     - 125 ohm
      - ss_hot
-     - schematic
+     - extracted switches
      - track
    * - model_agreement (tt)
      - at most 3 dB
-     - 0.32 dB
+     - 0.24 dB
      - tt
-     - model and extracted amplifier
+     - model and extracted signal path
      - model
    * - model_sndr (tt, stretch)
      - at least 60 dB
@@ -343,7 +343,7 @@ simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
      - model
    * - model_sfdr_long (4096 points, with noise)
      - at least 64 dB
-     - 87.9 dB
+     - 87.0 dB
      - ff_hot
      - model
      - model_long

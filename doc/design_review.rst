@@ -381,3 +381,68 @@ specification and is not covered yet.
        spreads 7.9 mV (``doc/failures.rst``).
      - output_cm, 8.8 mV at ss_cold; wake_common_mode, 5.9 mV at ff_hot; CI run at
        8332826.
+
+Review of the finished SHA and of the plan beyond it
+----------------------------------------------------
+
+With every row of the specification met, the design was read again from a clean-clone
+CI run at 6abdc09 (26.8 minutes and 155 CPU minutes on 8 cores). The open finding of
+that step, a hold-loop kick at ff_hot with mismatch that did not come back
+(``runs/extraction.rst``), was traced with scratch runs of the pm bench: SP1. The plan's
+two steps beyond the specification were then read by one reviewer who had no part in
+them. SP-R1 and SP-R4 are the findings of that reading that concern the drawn signal
+path, and are covered by the step that drew it. SP-R1 also concerns the MDAC's
+amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SP1
+     - The hold-state benches tied the summing nodes to their DC level through 1e13
+       ohm, ten times weaker than the 1e-12 S that ngspice puts beside every
+       junction. The summing nodes sat at 0.015 to 0.042 V instead of vcmi (0.15 to
+       0.36 V), so pm and noise read the amplifier 0.1 to 0.3 V below its input
+       common mode, and with mismatch at ff_hot the kick test read the transient's
+       starting point as a loop that did not settle.
+     - blocks verification
+     - ``benches/hold_net.inc`` ties them through 300 Mohm, a pole near 180 Hz. 1 Gohm
+       left their common mode 9.0 mV from vcmi at ff_hot, from the switches' junction
+       leakage (``doc/failures.rst``). pm and noise print vcmi, sp and sn, and fail
+       when the common mode of sp and sn is more than 10 mV from vcmi.
+     - pm and noise at every corner: the summing nodes' common mode is 0.31, 0.18,
+       1.28 and 1.49 mV from vcmi at tt, ss_cold, ss_hot and ff_hot, and 0.28 to 0.33
+       mV over the 20 mismatch samples of pm at tt, CI run at 552336e. pm over 20
+       samples at ss_cold and ff_hot, outside CI at a51c86f: dm_pm_deg 61.7 to 71.4
+       and 60.8 to 68.1 deg, every kick back within 0.6 mV (``runs/extraction.rst``).
+   * - SP-R1
+     - An extracted netlist takes no parameters, so an instance that passes sizes to
+       a drawn cell stops the bench: capture.sp's next stage passed sizes to
+       lifsha_boot, and the sampler's flip and clear switches were lifsha_boot with
+       other sizes. The MDAC's amplifier would meet the same with Cm1 as a
+       parameter.
+     - blocks
+     - Every switch size is a cell of its own name with literal sizes
+       (lifsha_boot, lifsha_boot_flip, lifsha_boot_clear, each around the one driver
+       lifsha_boot_drive), and capture.sp's next stage is a bench cell of its own,
+       ``next_sample``. No instance passes parameters to a cell with a layout key, and
+       lifsha_boot and lifsha_sampler are leaves of the cell list. The MDAC's
+       amplifier is not built yet.
+     - every bench of the four configurations runs in the CI run at 552336e. The
+       model bench writes its own decks and first stopped on the sampler's flat
+       netlist (``doc/failures.rst``).
+   * - SP-R4
+     - small_boot_cap.patch edited only the schematic. Once lifsha_boot is drawn,
+       signoff simulates its extraction, and small_boot_cap_switch would read as not
+       caught.
+     - blocks verification
+     - The patch edits the size table of ``layout/lifsha_boot.tcl`` with the
+       schematic, and both of its entries build with ``make layout``. The drawn
+       cells' own planted slips, ``boot_cap_drawn_small.patch`` and
+       ``sampler_unit_small.patch``, build the same way.
+     - the faults in the CI run at 552336e (``runs/faults.rst``).

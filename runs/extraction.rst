@@ -1,5 +1,12 @@
+Extraction of the signal path
+=============================
+
+The amplifier core was drawn first, and the sections up to "Not run" are about its
+netlist. The sampler and the bootstrapped switches were drawn after it; "The signal path
+drawn" at the end compares the figures before and after.
+
 Merged extraction of the amplifier core
-=======================================
+---------------------------------------
 
 Every full-SHA bench simulates lifsha_amp as the netlist extracted from the drawn
 core. Magic writes that netlist a finger at a time, 511 device lines against about
@@ -11,7 +18,7 @@ core itself for its LVS and checks that the merged netlist matches the schematic
 holds at least half of its own capacitance.
 
 How the netlist is made
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make layout`` draws the core and then runs two scripts.
 
@@ -46,7 +53,7 @@ cannot be read, if the ports differ from the schematic's, or if the merged and t
 finger-by-finger netlists disagree on the fingers of a device.
 
 Devices
--------
+~~~~~~~
 
 The per-finger netlist is the one that ``signoff extract signoff/lifsha_amp.toml``
 writes in ``build/extracted/lifsha_amp.spice``. Both columns were counted with
@@ -97,7 +104,7 @@ Magic's merge leaves MIM units and resistor segments as they are. Both netlists 
 646 wiring capacitors.
 
 Capacitance node by node
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Wiring capacitance is the sum of every extracted capacitor on the node, coupling
 included, in fF. Junction area is the sum of ad and as times m over the transistors
@@ -149,7 +156,7 @@ signoff/lifsha_amp.toml --only lvs,pex``), and its lvs check matches it, 78 devi
 and 22 ports.
 
 mult beside m, not a summed width
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Copies made with m share one mismatch draw, and the kit scales the threshold
 mismatch of a transistor by 1/sqrt(l·w·mult). Magic's plain m=N would give a merged
@@ -243,7 +250,7 @@ With m alone the offset spreads 2.7 times as wide, as the input pair's eight fin
 and the other merged devices each take one finger's mismatch.
 
 Figures on both netlists
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each figure comes from ``signoff sim signoff/lifsha.toml BENCH --corner CORNER``, run
 from the root of this tree for the merged netlist and from a scratch copy without
@@ -324,7 +331,7 @@ differently. The samples draw different devices in the two netlists, so only the
 spread of a figure compares, and a sigma over 20 samples is uncertain by about 16%.
 
 CPU time
---------
+~~~~~~~~
 
 Each run prints ``cpu time X s (ngspice)`` in its run.log. The runs are those of the
 figure table. The machine was shared with other work beyond its core count, so a
@@ -377,7 +384,7 @@ and later 71.3 s on the merged netlist, and the nominal settle run at tt 72.8 s 
      -
 
 Faults
-------
+~~~~~~
 
 Both faults whose build is ``make layout`` are still caught on the merged netlist. In
 a copy of the tree with each patch applied (``patch -p1``, then ``make layout``):
@@ -395,7 +402,7 @@ The fault check of ``signoff/lifsha.toml`` was not run, because it would also ru
 the model benches of the other faults.
 
 Not run
--------
+~~~~~~~
 
 - The 20-sample settle run on the per-finger netlist. Its figures are the
   datasheet's, and its CPU time is missing from the table.
@@ -413,7 +420,7 @@ The hold-state operating point
 ------------------------------
 
 ``benches/hold_net.inc`` tied the summing nodes of the hold-state benches (pm and
-noise) to vcmi through 1e13 ohm. ngspice puts 1e-12 S beside every junction, a hundred
+noise) to vcmi through 1e13 ohm. ngspice puts 1e-12 S beside every junction, ten
 times more, so gmin and leakage set those nodes: the CI run at 6abdc09 read them at
 0.042, 0.015 and 0.021 V at tt, ss_cold and ff_hot, against vcmi of 0.254, 0.153 and
 0.357 V. pm and noise therefore read the amplifier 0.1 to 0.3 V below its input common
@@ -462,3 +469,93 @@ schematic sampler and switches read 62.5 to 71.9 deg at ss_cold (with 1 Gohm) an
 61.6 to 68.9 deg at ff_hot (with 300 Mohm). At tt the nominal phase margin read 66.8
 deg on the schematic sampler with 1 Gohm and 66.1 deg on the extracted one; the nominal
 figures at every corner are in the table of the next section.
+
+The signal path drawn
+---------------------
+
+lifsha_sampler (``layout/lifsha_sampler.tcl``) and the three sizes of the bootstrapped
+switch (``layout/lifsha_boot.tcl``) are drawn, and ``signoff/lifsha.toml`` lists their
+GDS, so every full-SHA bench runs on signoff's own flat extraction of the input
+switches and the sampler (a device a finger, capacitance only) beside the merged
+amplifier. Only the phase generator, the bias, the logic and the top level's wiring
+are still schematics with estimated loads.
+
+The figures before are ``signoff sim signoff/lifsha.toml BENCH --corner CORNER`` in a
+work tree of 6abdc09, the amplifier extracted and the rest schematics. The figures after
+are the clean-clone run of ``.ci/run`` at 552336e, which also holds the servo of the
+hold-state benches at 300 Mohm (the section before).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - before
+     - after
+   * - function (held gain)
+     - tt / ss_cold / ss_hot / ff_hot
+     - 0.71405 / 0.71418 / 0.71409 / 0.71401
+     - 0.71419 / 0.71431 / 0.71418 / 0.71416
+   * - settle, mV
+     - tt / ss_cold / ss_hot / ff_hot
+     - 0.0030 / 0.154 / 0.025 / 0.0012
+     - 0.0077 / 0.168 / 0.0024 / 0.0023
+   * - sfdr, dB
+     - tt / ss_cold / ss_hot / ff_hot
+     - 89.8 / 80.4 / 84.8 / 85.1
+     - 89.4 / 78.6 / 85.9 / 85.3
+   * - capture_error, mV
+     - tt / ss_cold / ss_hot / ff_hot
+     - 0.169 / 0.197 / 0.255 / 0.239
+     - 0.152 / 0.174 / 0.248 / 0.199
+   * - noise, uV
+     - tt / ss_cold / ss_hot / ff_hot
+     - 191.0 / 168.9 / 204.8 / 223.5
+     - 189.8 / 168.0 / 202.9 / 221.5
+   * - boot_ron, ohm
+     - tt / ss_cold / ss_hot / ff_hot
+     - 34.4 / 41.0 / 53.5 / 34.8
+     - 36.5 / 44.9 / 57.0 / 39.8
+   * - flip_ron, ohm
+     - tt / ss_cold / ss_hot / ff_hot
+     - 82.1 / 101.8 / 131.9 / 80.6
+     - 78.3 / 96.1 / 124.8 / 77.7
+
+What moved, and why:
+
+- Held gain, up by 1.4e-4 at tt. The drawn array sets the ratio: ``benches/ratio.sp``
+  reads C1/(C1 + CD) of 0.714346 and 0.714454 for the p and n halves at tt on the
+  extracted sampler, where the schematic's estimated plate loads, now removed, gave
+  less. Every corner moves alike, and the gain is still 0.2% from 5/7.
+- settle and sfdr at ss_cold. The summing nodes carry 128 and 135 fF of drawn
+  wiring, and the noise bench's feedback factor falls from 0.959 to 0.928 at tt, so
+  the hold loop is slower and the error left at 40 ns at the slowest corner grows from
+  0.154 to 0.168 mV. At the other corners the step is settled far below the limit, and
+  what is left there (3 uV or less) is the simulator's tolerance, not the circuit. sfdr
+  reads the simulator's floor at the sampling edge at reltol 1e-3 (``doc/datasheet.rst``),
+  which moves with the waveform: 1.8 dB lower at ss_cold, within 1.1 dB elsewhere, and
+  both ways.
+- capture_error, lower at every corner. The next stage of ``benches/capture.sp`` is now
+  a bench cell, a 2/10 switch on the drawn switch's driver, where it was lifsha_boot with
+  sizes passed to it, which a drawn cell no longer takes (``doc/failures.rst``); its
+  own charge injection changed with it.
+- noise, 1.2 uV lower at tt and 2.0 uV at ff_hot. Two changes meet here. With the
+  sampler and switches still schematics and the servo at 300 Mohm, the noise deck read
+  194.3 uV at tt (a copy of the after run's deck with the schematic cells swapped in),
+  3.3 uV over the before figure: the amplifier now sits at its input common mode, and
+  the sampler's schematic lost its estimated loads. The drawn path then brings it to
+  189.8 uV, with the feedback factor at 0.928 against 0.961. The stage shares that
+  would split that step are not available on the extracted netlists.
+- boot_ron, up by 2 to 5 ohm. The drawn switch has six fingers of 5 um, which the
+  kit's models read higher than one 30 um device, and its boosted gate carries about
+  10 fF of wiring, which divides the boost (``doc/failures.rst``). 57.0 ohm at ss_hot
+  leaves 3 ohm to its limit of 60.
+- flip_ron, down by 4 to 7 ohm. The flip switch's bootstrap capacitor grew from 12 to
+  14 um a side for its drawn gate wiring, and the boost it now gives is more than the
+  schematic's estimated load took away.
+
+The extra devices cost little time. In two paired runs of func at tt side by side on
+this machine, the deck of 6abdc09 and the deck of the run above each took 5195 and 5188
+time points, and 66 to 70 s of device load time (``rusage all``); the elapsed times,
+105 and 130 s before and 130 and 137 s after, show how much the machine moved between
+runs. Merging the sampler's fingers, as the amplifier's are, was therefore not done.

@@ -28,7 +28,7 @@ proc run {args} {
 }
 
 # BUILD
-# Only the amplifier core's GDS is built; both configurations read it.
+# The drawn cells are built once, and every configuration reads them.
 banner "layout"
 if {[run tclsh scripts/layout.tcl] != 0} {
     puts stderr "test: layout failed"
@@ -57,9 +57,41 @@ if {[llength $configs] == 0} {
     puts stderr "test: no configuration in signoff/"
     exit 1
 }
+# signoff/lifsha.toml judges the whole SHA and takes most of the run, and its planted
+# faults leave cores idle. Every other configuration judges one drawn block; they run
+# beside it at the lowest priority, so that they take what it leaves, each into its own
+# log, which is printed after it in name order.
+set whole signoff/lifsha.toml
+set besides {}
+file mkdir build/test
 foreach config $configs {
+    if {$config eq $whole} {
+        continue
+    }
+    set log build/test/[file rootname [file tail $config]].log
+    set channel [open |[list sh -c {exec nice -n 19 signoff run "$1" >"$2" 2>&1} sh \
+        $config $log] r]
+    lappend besides $config $log $channel
+}
+if {$whole in $configs} {
+    banner "signoff run $whole"
+    if {[run signoff run $whole] != 0} {
+        puts stderr "test: signoff run $whole failed"
+        set status 1
+    }
+}
+foreach {config log channel} $besides {
+    set failed [catch {close $channel} message]
     banner "signoff run $config"
-    if {[run signoff run $config] != 0} {
+    if {[file exists $log]} {
+        set text [open $log r]
+        puts -nonewline [read $text]
+        close $text
+    } else {
+        puts "test: $config left no log"
+        set failed 1
+    }
+    if {$failed} {
         puts stderr "test: signoff run $config failed"
         set status 1
     }

@@ -62,40 +62,42 @@ every full-SHA bench. The power-down and wake-up sequence is in `doc/datasheet.r
 ## Results
 
 Figures from `signoff run signoff/lifsha.toml` in the clean-clone run of `.ci/run`
-recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold, ss_hot and ff_hot,
-with lifsha_amp as its extracted layout (capacitance only, fingers merged), lifsha_ctrl as its
-synthesised cells and the other blocks as their schematics. Mismatch rows are over 20
-fixed-seed samples at tt. The block rows do not involve the amplifier, and the model,
-logic and flow rows name their own source.
+at 552336e, recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold, ss_hot
+and ff_hot. "Extracted signal path" means the input switches and the sampler as signoff's
+extraction of their drawn cells and lifsha_amp as its merged extraction (capacitance
+only), with lifsha_ctrl as its synthesised cells and the phase generator and the bias as
+schematics. Mismatch rows are over 20 fixed-seed samples at tt. The phase generator's and
+the bias's rows do not involve the drawn cells, and the model, logic and flow rows name
+their own source.
 
 | row | limit | worst | where | source | bench |
 |---|---|---|---|---|---|
-| function (held gain) | 0.7071 to 0.7214 | 0.71401 to 0.71418 | ff_hot to ss_cold | extracted amplifier | func |
-| settle (error at 40 ns) | at most 0.5 mV | 0.154 mV | ss_cold | extracted amplifier | settle |
-| settle_mismatch | at most 0.5 mV | 0.075 mV | tt, 20 samples | extracted amplifier | settle |
-| offset (sigma, reported only) | none | 4.82 mV | tt, 20 samples | extracted amplifier | settle |
-| phase_margin (worse of the input and output breaks) | at least 55 deg | 63.8 deg | ss_hot | extracted amplifier | pm |
-| cm_phase_margin | at least 45 deg | 103.2 deg | ss_hot | extracted amplifier | pm |
+| function (held gain) | 0.7071 to 0.7214 | 0.71416 to 0.71431 | ff_hot to ss_cold | extracted signal path | func |
+| settle (error at 40 ns) | at most 0.5 mV | 0.168 mV | ss_cold | extracted signal path | settle |
+| settle_mismatch | at most 0.5 mV | 0.096 mV | tt, 20 samples | extracted signal path | settle |
+| offset (sigma, reported only) | none | 4.64 mV | tt, 20 samples | extracted signal path | settle |
+| phase_margin (worse of the input and output breaks) | at least 55 deg | 64.4 deg | ss_hot | extracted signal path | pm |
+| cm_phase_margin | at least 45 deg | 103.1 deg | ss_hot | extracted signal path | pm |
 | bias_start | at most 500 ns | 152 ns | ss_cold | schematic | startup |
-| sfdr | at least 64 dB | 80.4 dB | ss_cold | extracted amplifier | sfdr |
-| sfdr_stretch (tt) | at least 70 dB | 89.8 dB | tt | extracted amplifier | sfdr |
-| wake_up (to the first hold marked by ready, latest of four release phases) | at most 1000 ns | 715 ns | ss_cold, ss_hot | extracted amplifier | wake |
-| wake_common_mode (at that hold) | at most 15 mV | 5.9 mV | ff_hot | extracted amplifier | wake |
-| pd_current | at most 1 uA | 0.018 uA | ff_hot | extracted amplifier | pd |
-| power (tt) | at most 4.0 mW | 3.77 mW | tt | extracted amplifier | power |
-| noise (estimate) | at most 250 uV | 223 uV (`runs/noise_budget.rst`) | ff_hot | extracted amplifier | noise |
-| output_cm (held common mode) | at most 15 mV | 8.8 mV | ss_cold | extracted amplifier | func |
-| load_conductance (o1 and o2) | above 0 | 17.9 uS | ss_hot | extracted amplifier | pm |
-| load_conductance_mismatch | above 0 | 21.2 uS | tt, 20 samples | extracted amplifier | pm |
-| capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.255 mV | ss_hot | extracted amplifier | capture |
+| sfdr | at least 64 dB | 78.6 dB | ss_cold | extracted signal path | sfdr |
+| sfdr_stretch (tt) | at least 70 dB | 89.4 dB | tt | extracted signal path | sfdr |
+| wake_up (to the first hold marked by ready, latest of four release phases) | at most 1000 ns | 715 ns | ss_cold, ss_hot | extracted signal path | wake |
+| wake_common_mode (at that hold) | at most 15 mV | 6.7 mV | ss_hot | extracted signal path | wake |
+| pd_current | at most 1 uA | 0.018 uA | ff_hot | extracted signal path | pd |
+| power (tt) | at most 4.0 mW | 3.79 mW | tt | extracted signal path | power |
+| noise (estimate) | at most 250 uV | 221 uV (`runs/noise_budget.rst`) | ff_hot | extracted signal path | noise |
+| output_cm (held common mode) | at most 15 mV | 8.7 mV | ss_cold | extracted signal path | func |
+| load_conductance (o1 and o2) | above 0 | 17.8 uS | ss_hot | extracted signal path | pm |
+| load_conductance_mismatch | above 0 | 21.2 uS | tt, 20 samples | extracted signal path | pm |
+| capture_error (switched 1 pF next stage) | at most 0.5 mV | 0.248 mV | ss_hot | extracted signal path | capture |
 | capture_lead | at least 0.5 ns | 0.73 ns | ff_hot | schematic | phases |
 | phase_nonoverlap | at least 0.5 ns | 0.67 ns | ff_hot | schematic | phases |
 | phase_advance | at least 0.3 ns | 0.54 ns | ff_hot | schematic | phases |
-| boot_ron | at most 60 ohm | 53.5 ohm | ss_hot | schematic | track |
-| flip_ron | at most 150 ohm | 132 ohm | ss_hot | schematic | track |
-| model_agreement (tt) | at most 3 dB | 0.32 dB | tt | model and extracted amplifier | model |
+| boot_ron | at most 60 ohm | 57.0 ohm | ss_hot | extracted switches | track |
+| flip_ron | at most 150 ohm | 125 ohm | ss_hot | extracted switches | track |
+| model_agreement (tt) | at most 3 dB | 0.24 dB | tt | model and extracted signal path | model |
 | model_sndr (tt, stretch) | at least 60 dB | 65.4 dB | tt | model | model |
-| model_sfdr_long (4096 points, with noise) | at least 64 dB | 87.9 dB | ff_hot | model | model_long |
+| model_sfdr_long (4096 points, with noise) | at least 64 dB | 87.0 dB | ff_hot | model | model_long |
 | logic_bench | 0 failures | 0 | - | RTL and model in Icarus | logic |
 | logic_reset | 0 unknown outputs | 0 | - | RTL and cells in Icarus | logic |
 | flow_setup | at least 0 ns | 8.74 ns | slow and fast | routed lifsha_ctrl | flow |
