@@ -142,11 +142,15 @@ power-down, so the next stage can take every capture while ready is high.
    * - bias_ok rises
      - 35 to 85 ns
    * - differential hold within 0.5 mV of its final value
-     - 215 to 465 ns
+     - 340 to 465 ns
    * - first hold marked by ready, read 40 ns after its edge
      - 665 to 715 ns
    * - output common mode at that hold
-     - within 5.9 mV of vcm
+     - within 6.7 mV of vcm
+
+The hold and ready times are, over the corners, the latest of the four release phases
+that ``wake`` runs (settled_ns and wake_ns), in the run named under Performance; the
+earliest single release marks its first hold at 590 ns (ff_hot).
 
 An extra hold edge from a metastable synchroniser delays ready by one clock period,
 100 ns. ready never marks a hold outside 0.5 mV of the settled value (``wake`` fails
@@ -173,13 +177,15 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run signoff/lifsha.toml``, in the
-clean-clone run of ``.ci/run`` at commit 8332826, the worst over the corners tt,
+clean-clone run of ``.ci/run`` at commit 8db4723, the worst over the corners tt,
 ss_cold, ss_hot and ff_hot unless the row names one corner.
-Source says which netlist the figure comes from: the drawn amplifier core extracted
-with its capacitances, parallel fingers merged, and the other blocks as schematics
-("extracted amplifier"), the
-schematics alone ("schematic"), or the real-number model ("model"). lifsha_ctrl is
-simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA bench.
+Source says which netlist the figure comes from: the drawn input switches and sampler
+as signoff's extraction of their layout, the drawn amplifier core as its extraction with
+parallel fingers merged, all with their capacitances, and the phase generator and the
+bias as schematics ("extracted signal path"); the drawn switches alone ("extracted
+switches"); the schematics alone ("schematic"); or the real-number model ("model").
+lifsha_ctrl is simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -386,30 +392,36 @@ run named above, against the held value at its end. The step is made of two cons
 holds, of -0.5 V and then +0.5 V differential (inputs of -0.7 V and +0.7 V), 1.0 V
 apart, which is the step_v that the bench prints. The outputs are shorted to each other
 in every sampling phase, so each hold starts from about zero and its own transition is
-0.5 V, not a 1.0 V slew. The output passes 10% of that transition 8.3 ns after the hold
-edge and 90% at 20.8 ns, overshoots by 1.1 mV at 30.8 ns, and settles linearly from
-there, inside 0.5 mV from 35.8 ns and at 0.15 mV by 40 ns.
+0.5 V, not a 1.0 V slew. The output passes 10% of that transition 7.4 ns after the hold
+edge and 90% at 20.4 ns, overshoots by 1.2 mV at 30.9 ns, and settles linearly from
+there, inside 0.5 mV from 35.9 ns and at 0.17 mV by 40 ns.
 
 .. image:: lifsha_spectrum.png
    :alt: 64-point spectra of the sfdr record
 
-The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. The deck runs
-at the configuration's reltol 1e-3 with no breakpoints through the sampling edge, so
-what both records show is the simulator's floor, a timing error at the edge spread over
-every bin, its largest bin at -80.4 dBc at ss_cold and -89.8 dBc at tt, and no harmonic
-of the circuit stands out
-(``doc/failures.rst``). The circuit's own distortion is read on the model bench's
-transistor record at reltol 1e-4 with the breakpoints: 110.3 dB at tt, with the third
-harmonic as its largest bin (model_agreement).
+The 64-hold spectra of ``sfdr`` at tt and at ss_cold, the worst corner. The deck runs at
+the configuration's reltol 1e-3 with no breakpoints through the sampling edge, so what
+both records show is the simulator's floor, a timing error at the edge spread over every
+bin, its largest bin at -78.6 dBc at ss_cold and -89.4 dBc at tt, and no harmonic of the
+circuit stands out (``doc/failures.rst``). The circuit's own distortion is read on the
+model bench's transistor record at reltol 1e-4 with the breakpoints: 92.7 dB at tt
+(model_agreement), where the model reads 92.9 dB. The fit's second-order term a2 alone
+gives a second harmonic of -92.8 dBc at the record's 0.7 V input amplitude, and the
+third harmonic is 3.4 uV, -103 dBc. Before the sampler and the switches were drawn the
+record read 110.3 dB (CI run at 8332826), with the third harmonic as its largest bin.
+The drawn halves are not exact mirrors (the ratio bench reads 0.714346 and 0.714454 for
+the p and n halves at tt, and the summing nodes carry 128 and 135 fF of wiring), which
+lets a second-order term through; which part of them sets a2 has not been traced.
 
 Noise by device
 ~~~~~~~~~~~~~~~
 
 The noise row is an estimate: ``.noise`` in hold, 1 kHz to 10 GHz, plus the kT/C that
-the bottom-plate switch samples. On the extracted amplifier it reads 191.0, 168.9, 204.8
-and 223.5 uV rms at tt, ss_cold, ss_hot and ff_hot (the run named above), of which the
-sampled kT/C is 55, 48, 57 and 65 uV. The extracted netlist renames its devices, so the
-device figures below come from the same bench on the schematic (``signoff sim
+the bottom-plate switch samples. On the extracted signal path it reads 189.8, 168.0,
+202.9 and 221.5 uV rms at tt, ss_cold, ss_hot and ff_hot (the run named above), of
+which the sampled kT/C is 56, 48, 57 and 66 uV. The extracted netlists rename their
+devices, so the device figures below come from the same bench on the schematic, before
+the signal path was drawn (``signoff sim
 signoff/lifsha.toml noise --schematic`` at 8332826), which reads 208.3, 184.9, 222.3 and
 237.7 uV; ``runs/noise_budget.rst`` has the whole table, before and after the folding
 sinks were moved to a low gm/Id.
@@ -485,28 +497,31 @@ the fits and the 4096-point record at every corner. Parameters at tt:
      - tt
      - name in the bench
    * - tracking lag, 0.55 to 1.25 V
-     - -43.04 to -42.80 ps
+     - -19.04 to -18.83 ps
      - tau_*mv_ps
    * - lag growth with the slope squared
-     - 1151 ps per (V/ns)²
+     - 971 ps per (V/ns)²
      - lag_slope_ps_ns2_per_v2
    * - gain a1
-     - 0.71406
+     - 0.71420
      - a1
+   * - second-order term
+     - 4.68e-5 /V
+     - a2_per_v
    * - third-order term
-     - -5.55e-6 /V²
+     - -8.01e-6 /V²
      - a3_per_v2
    * - memory of the previous hold
-     - -2.78 uV/V
+     - 0.35 uV/V
      - memory_uv_per_v
    * - slew rate, differential
-     - 0.061 V/ns
+     - 0.060 V/ns
      - slew_v_per_ns
    * - settling time constant
-     - 2.19 ns
+     - 2.36 ns
      - settle_tau_ns
    * - sampled noise, amplifier noise
-     - 56 uV, 183 uV rms
+     - 56 uV, 181 uV rms
      - ktc_noise_uv, amp_noise_uv
 
 These figures come from the ``model`` bench at tt in the run named under Performance.
@@ -544,19 +559,67 @@ sky130hd at the slow and fast corners with a 5% derate.
 Area
 ----
 
-The drawn amplifier core measures 173.3 by 304.9 um, 0.053 mm², with its Miller and
-CMFB capacitor arrays and their dummies (``layout/lifsha_amp.tcl``). The sampler, the
-bias, the phase generator and the logic are not drawn.
+The signal path is drawn; the bias, the phase generator, the logic and the top level's
+wiring are not. Sizes are those of the drawing scripts, and the areas signoff's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - cell
+     - size, um
+     - area, um²
+     - script
+   * - lifsha_amp, with its Miller and CMFB capacitor arrays and their dummies
+     - 173.3 by 304.9
+     - 52837
+     - ``layout/lifsha_amp.tcl``
+   * - lifsha_sampler, with its 28 capacitor units, a ring of dummies, and its
+       flip, clear and short switches
+     - 183.8 by 182.0
+     - 33476
+     - ``layout/lifsha_sampler.tcl``
+   * - lifsha_boot, the input switch (two of them)
+     - 36.4 by 33.8
+     - 1231
+     - ``layout/lifsha_boot.tcl``
+   * - lifsha_boot_flip, inside the sampler (four)
+     - 34.2 by 32.8
+     - 1124
+     - ``layout/lifsha_boot.tcl``
+   * - lifsha_boot_clear, inside the sampler (three)
+     - 33.7 by 24.8
+     - 837
+     - ``layout/lifsha_boot.tcl``
+
+The drawn cells come to 0.089 mm²: the amplifier, the sampler and the two input
+switches.
 
 .. image:: lifsha_amp_layout.png
    :alt: The drawn amplifier core
+
+.. image:: lifsha_sampler_layout.png
+   :alt: The drawn sampler
+
+The sampler: the capacitor array at the top, C1 and CD of both halves interleaved in
+common centroid inside a ring of dummies. Below it, the upper row of switches holds
+the flip switches of C1 with the output short between them, the bottom-plate switches
+beside them and the clamps at the ends; the lower row, upside down, holds the flip
+switches of CD and the two CD-clear switches, each with its bootstrap capacitor.
+
+.. image:: lifsha_boot_layout.png
+   :alt: The drawn input switch
+
+The input switch: its bootstrap capacitor above the driver and the six fingers of the
+switch device, the pins on the bottom edge.
 
 Known limits
 ------------
 
 - The planted slip of a third of the input switch's bootstrap capacitor is not caught by
-  the model's long-record row: both the model (81.0 dB in the run named under
-  Performance) and the transistors (84.1 dB in the run recorded in ``runs/faults.rst``)
-  stay far above 64 dB at ss_cold. The switch's on-resistance row catches it, and the
+  the model's long-record row: both the model (72.9 dB in the run named under
+  Performance, with the slip in the drawn switch) and the transistors (84.1 dB with the
+  slip in the schematic switch, in the run recorded in ``runs/faults.rst``) stay above
+  64 dB at ss_cold. The switch's on-resistance row catches it, and the
   model catches the tail source drawn at a third of its width (``runs/faults.rst``).
 - During a slow supply ramp with pd low, ready can rise before the supply is in range.

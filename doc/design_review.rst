@@ -417,7 +417,7 @@ amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covere
        when the common mode of sp and sn is more than 10 mV from vcmi.
      - pm and noise at every corner: the summing nodes' common mode is 0.31, 0.18,
        1.28 and 1.49 mV from vcmi at tt, ss_cold, ss_hot and ff_hot, and 0.28 to 0.33
-       mV over the 20 mismatch samples of pm at tt, CI run at 552336e. pm over 20
+       mV over the 20 mismatch samples of pm at tt, CI run at 8db4723. pm over 20
        samples at ss_cold and ff_hot, outside CI at a51c86f: dm_pm_deg 61.7 to 71.4
        and 60.8 to 68.1 deg, every kick back within 0.6 mV (``runs/extraction.rst``).
    * - SP-R1
@@ -433,7 +433,7 @@ amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covere
        ``next_sample``. No instance passes parameters to a cell with a layout key, and
        lifsha_boot and lifsha_sampler are leaves of the cell list. The MDAC's
        amplifier is not built yet.
-     - every bench of the four configurations runs in the CI run at 552336e. The
+     - every bench of the four configurations runs in the CI run at 8db4723. The
        model bench writes its own decks and first stopped on the sampler's flat
        netlist (``doc/failures.rst``).
    * - SP-R4
@@ -445,4 +445,4 @@ amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covere
        schematic, and both of its entries build with ``make layout``. The drawn
        cells' own planted slips, ``boot_cap_drawn_small.patch`` and
        ``sampler_unit_small.patch``, build the same way.
-     - the faults in the CI run at 552336e (``runs/faults.rst``).
+     - the faults in the CI run at 8db4723 (``runs/faults.rst``).

@@ -372,3 +372,176 @@ model benches include their Icarus runs, and flow its OpenROAD run.
 A command bench's wall time is shorter than its CPU time where its simulations run side
 by side. ``model`` and ``model_long``, with the two planted faults that rerun
 ``model_long``, now take 60% of the CPU time, half of it in the faults.
+
+The signal path drawn
+---------------------
+
+With the input switches and the sampler drawn, every full-SHA bench runs on their
+extraction, and two configurations of kind analog join CI: ``signoff/lifsha_boot.toml``
+(DRC, LVS, the boot bench, a planted slip that LVS catches) and
+``signoff/lifsha_sampler.toml`` (DRC, LVS, the ratio bench, a planted slip that the ratio
+row catches). Three clean-clone runs, each with ``../shared`` beside it, an empty HOME
+and CI=true, with nothing else simulated on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - wall, min
+     - CPU, min
+     - specification's checks, s
+     - planted faults, s
+   * - first, the model bench stopped (``doc/failures.rst``)
+     - 9832248
+     - 43.6
+     - 257.7
+     - 1364
+     - 1070
+   * - second, green
+     - 552336e
+     - 45.4
+     - 265.0
+     - 1415
+     - 1137
+   * - third, green, the drawn blocks' configurations beside the SHA's
+     - 8db4723
+     - 41.0
+     - 252.0
+     - 1327
+     - 1119
+
+The third run is inside the 45 minutes and the 300 CPU minutes, not inside the 30-minute
+aim. Against the run at 8332826 (23.7 minutes, 135.5 CPU minutes) most of the rise is
+the machine, not the design:
+
+- The func deck of 6abdc09, whose netlists are those of 8332826, took 91.6 s of CPU at
+  tt run alone on this machine (``signoff sim signoff/lifsha.toml func --corner tt`` in
+  a work tree of 6abdc09), where the run at 8332826 gave func 195 s over its four
+  corners, 49 s a run. startup, which simulates the bias alone, took 9 s over four
+  runs in both.
+- The drawn cells cost little beside that. Two copies of each func deck at tt, the one
+  of 6abdc09 and the one of the second run above, ran side by side with ``rusage all``:
+  5195 against 5188 time points, 66 to 70 s of device load time in all four, and 105
+  and 130 s of elapsed time before against 130 and 137 s after
+  (``runs/extraction.rst``).
+
+The second run was 0.4 minutes over the 45. Its planted faults took 1137 s of wall time
+for 4523 s of CPU, four cores: signoff runs the faults side by side, and a fault on
+model_sfdr_long reruns ``model_long`` one corner at a time, each corner's lag and stair
+decks side by side. The three configurations of the drawn blocks then ran one after
+the other for about three minutes. ``make test`` now starts them beside
+``signoff/lifsha.toml``, under ``nice -n 19``, so that they take the cores its faults
+leave idle, and prints their output after its own. Their wall time in the table below
+is therefore mostly waiting.
+
+Bench by bench, from make test's table in the third run (8db4723):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU, s
+     - wall, s
+   * - model_long
+     - 4
+     - 2430
+     - 1562
+   * - model_long under small_boot_cap_model
+     - 4
+     - 2139
+     - 1931
+   * - model_long under narrow_tail_model
+     - 4
+     - 2073
+     - 1856
+   * - model
+     - 1
+     - 1977
+     - 630
+   * - sfdr
+     - 4
+     - 1676
+     - 2170
+   * - settle
+     - 24
+     - 1152
+     - 1187
+   * - wake
+     - 4
+     - 904
+     - 932
+   * - pm
+     - 24
+     - 467
+     - 733
+   * - capture
+     - 4
+     - 447
+     - 858
+   * - func
+     - 4
+     - 365
+     - 377
+   * - track
+     - 4
+     - 256
+     - 420
+   * - track under small_boot_cap_switch
+     - 4
+     - 212
+     - 367
+   * - phases
+     - 4
+     - 124
+     - 224
+   * - power
+     - 1
+     - 84
+     - 127
+   * - flow
+     - 1
+     - 67
+     - 100
+   * - pm under gmf_same_half
+     - 4
+     - 63
+     - 126
+   * - pd
+     - 4
+     - 46
+     - 47
+   * - noise
+     - 4
+     - 20
+     - 21
+   * - startup
+     - 4
+     - 9
+     - 11
+   * - logic, and logic under ready_short
+     - 1 each
+     - under 1
+     - under 1
+   * - pm of ``signoff/lifsha_amp.toml``
+     - 4
+     - 67
+     - 3450
+   * - boot of ``signoff/lifsha_boot.toml``
+     - 4
+     - 10
+     - 19
+   * - ratio of ``signoff/lifsha_sampler.toml``
+     - 4
+     - 201
+     - 5191
+   * - ratio under sampler_unit_small
+     - 4
+     - 162
+     - 225
+
+The new benches cost little: boot 10 CPU seconds, ratio 201, and its planted slip 162.
+boot_cap_drawn_small simulates nothing. The model benches' fits (``model/lag.sp`` and
+``model/stair.sp``, about 300 s each a corner) are now the largest part of the CPU
+time, thirteen of each in a run.

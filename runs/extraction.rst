@@ -482,7 +482,7 @@ are still schematics with estimated loads.
 
 The figures before are ``signoff sim signoff/lifsha.toml BENCH --corner CORNER`` in a
 work tree of 6abdc09, the amplifier extracted and the rest schematics. The figures after
-are the clean-clone run of ``.ci/run`` at 552336e, which also holds the servo of the
+are the clean-clone run of ``.ci/run`` at 8db4723, which also holds the servo of the
 hold-state benches at 300 Mohm (the section before).
 
 .. list-table::
@@ -523,18 +523,20 @@ hold-state benches at 300 Mohm (the section before).
 
 What moved, and why:
 
-- Held gain, up by 1.4e-4 at tt. The drawn array sets the ratio: ``benches/ratio.sp``
-  reads C1/(C1 + CD) of 0.714346 and 0.714454 for the p and n halves at tt on the
-  extracted sampler, where the schematic's estimated plate loads, now removed, gave
-  less. Every corner moves alike, and the gain is still 0.2% from 5/7.
+- Held gain, up by 0.9e-4 to 1.5e-4. The drawn array sets the ratio:
+  ``benches/ratio.sp`` reads C1/(C1 + CD) of 0.714346 and 0.714454 for the p and n
+  halves at tt on the extracted sampler, against 0.71425 for both halves on the
+  schematic of 6abdc09 (a copy of the bench's tt deck with that schematic swapped in)
+  and 0.714248 on today's, so the drawn wiring, not the estimated loads that were
+  removed, moves it. The gain is still within 0.02% of 5/7.
 - settle and sfdr at ss_cold. The summing nodes carry 128 and 135 fF of drawn
   wiring, and the noise bench's feedback factor falls from 0.959 to 0.928 at tt, so
   the hold loop is slower and the error left at 40 ns at the slowest corner grows from
-  0.154 to 0.168 mV. At the other corners the step is settled far below the limit, and
-  what is left there (3 uV or less) is the simulator's tolerance, not the circuit. sfdr
-  reads the simulator's floor at the sampling edge at reltol 1e-3 (``doc/datasheet.rst``),
-  which moves with the waveform: 1.8 dB lower at ss_cold, within 1.1 dB elsewhere, and
-  both ways.
+  0.154 to 0.168 mV. At the other corners the error at 40 ns is 25 uV or less before
+  and 8 uV or less after, twenty times or more under the limit; moves at that level
+  were not traced. sfdr reads the simulator's floor at the sampling edge at reltol
+  1e-3 (``doc/datasheet.rst``), which moves with the waveform: 1.8 dB lower at
+  ss_cold, within 1.1 dB elsewhere, and both ways.
 - capture_error, lower at every corner. The next stage of ``benches/capture.sp`` is now
   a bench cell, a 2/10 switch on the drawn switch's driver, where it was lifsha_boot with
   sizes passed to it, which a drawn cell no longer takes (``doc/failures.rst``); its
@@ -546,13 +548,14 @@ What moved, and why:
   the sampler's schematic lost its estimated loads. The drawn path then brings it to
   189.8 uV, with the feedback factor at 0.928 against 0.961. The stage shares that
   would split that step are not available on the extracted netlists.
-- boot_ron, up by 2 to 5 ohm. The drawn switch has six fingers of 5 um, which the
-  kit's models read higher than one 30 um device, and its boosted gate carries about
-  10 fF of wiring, which divides the boost (``doc/failures.rst``). 57.0 ohm at ss_hot
-  leaves 3 ohm to its limit of 60.
+- boot_ron, up by 2 to 5 ohm. The drawn switch is six fingers of 5 um where the
+  schematic has one 30 um device, and the kit's models read narrow fingers higher
+  (3 um fingers read about 9% more), and its boosted gate carries about 10 fF of
+  wiring, which divides the boost (``doc/failures.rst``). 57.0 ohm at ss_hot leaves 3
+  ohm to its limit of 60.
 - flip_ron, down by 4 to 7 ohm. The flip switch's bootstrap capacitor grew from 12 to
-  14 um a side for its drawn gate wiring, and the boost it now gives is more than the
-  schematic's estimated load took away.
+  14 um a side for its drawn gate wiring (``doc/failures.rst``), which more than makes
+  up for that wiring.
 
 The extra devices cost little time. In two paired runs of func at tt side by side on
 this machine, the deck of 6abdc09 and the deck of the run above each took 5195 and 5188

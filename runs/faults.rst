@@ -462,3 +462,78 @@ clean-clone CI run at 8332826 every entry but the listed miss was caught:
 
 cm1_same_half, in ``signoff/lifsha_amp.toml``, fails LVS on the redrawn core, and
 small_boot_cap_switch and ready_short fail boot_ron and the logic bench as before.
+
+The signal path drawn
+---------------------
+
+With the input switches and the sampler drawn, signoff simulates their extraction, so a
+slip in their schematic alone no longer reaches a bench. ``tests/faults/small_boot_cap.patch``
+now edits the size table of ``layout/lifsha_boot.tcl`` with the schematic, and both of
+its entries build with ``make layout``. Each drawn block's configuration has a slip of
+its own drawing. In the clean-clone CI run at 8db4723 every entry but the listed miss
+was caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - row it must fail
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - clean design
+     - model_sfdr_long (dB)
+     - 87.29
+     - 90.35
+     - 86.98
+     - 86.97
+   * - narrow_tail_model
+     - model_sfdr_long (dB)
+     - 63.97
+     - 42.12
+     - 59.36
+     - 87.15
+   * - small_boot_cap_model (listed miss)
+     - model_sfdr_long (dB)
+     - 85.72
+     - 72.88
+     - 75.40
+     - 86.87
+   * - small_boot_cap_switch
+     - boot_ron (ohm, at most 60)
+     - 82.2
+     - 154.9
+     - 159.7
+     - 73.9
+   * - gmf_same_half
+     - phase_margin, hold break (deg)
+     - -164.5
+     - -150.5
+     - -165.0
+     - -168.8
+   * - sampler_unit_small, ``signoff/lifsha_sampler.toml``
+     - sampler_ratio_p (0.713571 to 0.714999)
+     - 0.712956
+     - 0.712962
+     - 0.712960
+     - 0.712956
+
+- small_boot_cap_model reads 72.9 dB at ss_cold, against 81.0 dB when the slip was in
+  the schematic alone (the run at 8332826 above). The drawn switch's gate wiring takes a
+  larger share of the boost from the smaller capacitor, and boot_ron under the slip
+  reads 159.7 ohm at ss_hot. The model's long record still stays above 64 dB, so the
+  entry stays listed in ``signoff/pending``; its transistor sfdr was last read on the
+  schematic switch (84.1 dB, above).
+- ``tests/faults/sampler_unit_small.patch`` draws one C1 unit of the p half, xc1p3,
+  at 9.5 um a side instead of 9.85 um. LVS merges the ten parallel units before it
+  compares sizes within 1%, and C1 is then 0.7% small, so the slipped sampler passes
+  DRC and LVS; its charge ratio falls from 0.714346 to 0.712956 at tt, under the row's
+  0.1% band around 5/7, while the n half moves by less than 2e-5. It costs the ratio
+  bench at four corners, 162 CPU seconds in that run.
+- ``tests/faults/boot_cap_drawn_small.patch``, in ``signoff/lifsha_boot.toml``, draws
+  the input switch's bootstrap capacitor at 9.8 um a side while its schematic keeps 17
+  um, and LVS fails on it: "xcb is cap_mim_m3_1 area=289 in the schematic and
+  area=96.04 in the layout". It simulates nothing; it costs one ``make layout`` and the
+  three cells' LVS.
+- ready_short fails the logic bench (18 failed checks) as before.

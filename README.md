@@ -62,7 +62,7 @@ every full-SHA bench. The power-down and wake-up sequence is in `doc/datasheet.r
 ## Results
 
 Figures from `signoff run signoff/lifsha.toml` in the clean-clone run of `.ci/run`
-at 552336e, recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold, ss_hot
+at 8db4723, recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold, ss_hot
 and ff_hot. "Extracted signal path" means the input switches and the sampler as signoff's
 extraction of their drawn cells and lifsha_amp as its merged extraction (capacitance
 only), with lifsha_ctrl as its synthesised cells and the phase generator and the bias as
@@ -105,7 +105,7 @@ their own source.
 | flow_route | 0 violations | 0 | - | routed lifsha_ctrl | flow |
 
 The model's gap is read against a transistor record at reltol 1e-4 with breakpoints
-through the sampling edge, which resolves the circuit's third harmonic. The sfdr row runs
+through the sampling edge, which resolves the circuit's own harmonics. The sfdr row runs
 at the configuration's 1e-3 without them and reads the simulator's floor at the sampling
 edge, far above its limit (`runs/ci_time.rst`). The model's attempts are in
 `runs/attempts.rst`. The planted slip of a third of the bootstrap capacitor is caught by
@@ -114,8 +114,20 @@ slip that the model catches (`runs/faults.rst`).
 
 The drawn core is judged on its own by `signoff run signoff/lifsha_amp.toml`: zero
 DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and the
-hold-loop phase margin on the extracted core, the same figure as phase_margin above
-(63.8 deg at ss_hot, at least 55). The core measures 173.3 by 304.9 um, 0.053 mm².
+hold-loop phase margin on the extracted core, with the sampler and the switches of its
+bench as schematics (65.2 deg at ss_hot, at least 55; phase_margin above, on the whole
+extracted path, reads 64.4 deg). The core measures 173.3 by 304.9 um, 0.053 mm².
+
+The sampler and the bootstrapped switch are judged in the same way, each on a bench of
+its own, by `signoff/lifsha_sampler.toml` and `signoff/lifsha_boot.toml`, both SIGNOFF
+PASS in the same run. The sampler's charge ratio C1/(C1 + CD), read on its extraction
+by `benches/ratio.sp`, is 0.714340 to 0.714356 for the p half and 0.714435 to 0.714479
+for the n half over the corners, within the row's 0.1% of 5/7 = 0.714286. The drawn
+input switch reads at most 57.1 ohm over 0.55 to 1.25 V (at most 60), the flip switch
+124.5 ohm over 0.65 to 1.15 V (at most 150) and the clear switch 788 ohm over the same
+range (at most 3000), all at ss_hot (`benches/boot.sp`). The sampler measures 183.8 by
+182.0 um, the input switch 36.4 by 33.8 um. Each configuration also plants a slip in its drawing and
+sees it caught (`runs/faults.rst`).
 
 Open rows and parts that are not built yet are listed in `signoff/pending`, which
 `make test` prints. Each block's shortest bench was also run once at the crossings of
@@ -131,7 +143,8 @@ make layout      # draws the switches, the sampler and the amplifier core, build
 make ctrl        # synthesises lifsha_ctrl, build/spice/lifsha_ctrl.spice for the benches
 make sim         # func and sfdr at typical, with their figures
 make flow        # lifsha_ctrl through the stock OpenROAD flow, with its slacks
-make test        # layout, logic netlist, unit tests, signoff run on every configuration,
+make test        # layout, logic netlist, unit tests, signoff run on every configuration
+                 # (the drawn blocks' beside the whole SHA's, at the lowest priority),
                  # pending list, CPU time of every bench and of the whole run
 make layout-png  # the layout pictures in doc/ from the built GDS
 make plots       # the datasheet's curves from the last signoff run (needs gnuplot)
