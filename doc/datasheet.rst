@@ -560,7 +560,7 @@ Area
 ----
 
 The signal path is drawn; the bias, the phase generator, the logic and the top level's
-wiring are not. Sizes are those of the drawing scripts, and the areas signoff's.
+wiring are not. Sizes are those of the drawing scripts, and the areas are those signoff gave in the run named under Performance.
 
 .. list-table::
    :header-rows: 1

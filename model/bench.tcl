@@ -32,17 +32,6 @@ proc bench::setting {name} {
 # bench's lines. An include of a listed cell is dropped, since the netlist carries it
 # (extracted where the configuration says so); any other include is written in place.
 
-proc bench::cellsOf {netlist} {
-    set channel [open $netlist r]
-    set names [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $channel]]
-    close $channel
-    set cells {}
-    foreach {line name} $names {
-        lappend cells [string tolower $name]
-    }
-    return $cells
-}
-
 proc bench::expand {path cells {depth 0}} {
     variable root
     if {$depth > 8} {
@@ -142,10 +131,7 @@ proc bench::flatPath {path context table} {
     return $path
 }
 
-proc bench::flatNames {body netlist} {
-    set channel [open $netlist r]
-    set defined [split [read $channel] \n]
-    close $channel
+proc bench::flatNames {body defined} {
     set table [instances [concat $defined $body]]
     set out {}
     set context {}
@@ -182,9 +168,12 @@ proc bench::start {name path {options {}}} {
     file mkdir $folder
     set header [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
-    set cells [cellsOf $netlist]
+    set channel [open $netlist r]
+    set defined [split [read $channel] \n]
+    close $channel
+    set cells [lsearch -all -inline -not -exact [dict keys [instances $defined]] {}]
 
-    set body [flatNames [expand $path $cells] $netlist]
+    set body [flatNames [expand $path $cells] $defined]
     set deck [list "* model bench: $name" ".include $header" {*}$options ".include $netlist" \
         {*}[lrange $body 1 end] .end]
     set channel [open [file join $folder run.sp] w]
