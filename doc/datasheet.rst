@@ -560,7 +560,8 @@ Area
 ----
 
 The signal path is drawn; the bias, the phase generator, the logic and the top level's
-wiring are not. Sizes are those of the drawing scripts, and the areas are those signoff gave in the run named under Performance.
+wiring are not. Sizes are those of the drawing scripts, and the areas are those that
+signoff gave in the run named under Performance.
 
 .. list-table::
    :header-rows: 1
