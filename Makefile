@@ -2,11 +2,11 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all sim test unit layout layout-png ctrl flow plots clean
+.PHONY: all sim test unit layout layout-png ctrl amp-mdac flow plots clean
 
 all: test
 
-sim: layout ctrl
+sim: layout ctrl amp-mdac
 	$(TCLSH) scripts/sim.tcl
 
 unit:
@@ -17,6 +17,10 @@ layout:
 
 ctrl:
 	$(TCLSH) scripts/ctrl_netlist.tcl
+
+# The MDAC's amplifier, written from the SHA's
+amp-mdac:
+	$(TCLSH) scripts/amp_mdac.tcl
 
 flow:
 	$(TCLSH) flow/run.tcl

@@ -41,6 +41,12 @@ if {[run tclsh scripts/ctrl_netlist.tcl] != 0} {
     set status 1
 }
 
+banner "MDAC amplifier netlist"
+if {[run tclsh scripts/amp_mdac.tcl] != 0} {
+    puts stderr "test: MDAC amplifier netlist failed"
+    set status 1
+}
+
 # UNIT TESTS
 banner "unit tests"
 set lastLine ""
