@@ -17,17 +17,8 @@ vinp inps 0 sin(0.9 0.35 4.53125meg)
 vinn inns 0 sin(0.9 -0.35 4.53125meg)
 
 * NEXT STAGE
-* Sampling switches on capture, 1 pF of MIM per side, cleared to vcm while capture is low.
-* The sampling switch is the SHA's bootstrap driver on a small switch, with estimated
-* wire loads, since it stands for another block.
-.subckt next_sample vdd vss in out ph1 ph1b pd pdb
-xsw out gate in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for charge injection
-xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ drive at ss_hot
-xdrive vdd vss gate top bottom in ph1 ph1b pd pdb lifsha_boot_drive
-cbottom bottom vss 10f
-ctop top vss 3f
-cgate gate vss 2f
-.ends next_sample
+* Sampling switches on capture, 1 pF of MIM per side, cleared to vcm while capture is low
+.include benches/next_sample.inc
 
 xcaptureb capture 0 0 vdd vdd captureb sky130_fd_sc_hd__inv_2
 xsamplep vdd 0 outp heldp capture captureb 0 vdd next_sample
