@@ -9,13 +9,17 @@ xpdi pd vss vss vdd vdd pdi sky130_fd_sc_hd__buf_4
 xpdib pd vss vss vdd vdd pdib sky130_fd_sc_hd__inv_4
 
 * SAMPLING PHASE
-* The SHA holds while capture is high. The summing nodes open first (ce), the input
-* switches a gate later (cs), and the comparators latch as ce falls.
+* The SHA holds while capture is high. The summing nodes open first (ce) and the
+* comparators two gates later, so that their kickback misses the sample. The SHA's
+* output stays held 0.5 ns or more after capture falls. The input switches open after
+* the decision, so that their charge misses the comparators' inputs.
 xcaptureb capture vss vss vdd vdd captureb sky130_fd_sc_hd__inv_1
 xce captureb pdi vss vss vdd vdd ce sky130_fd_sc_hd__nor2_2
-xeval capture pdi vss vss vdd vdd eval sky130_fd_sc_hd__nor2_1
-xcsb ce vss vss vdd vdd csb sky130_fd_sc_hd__inv_4
-xcsb0 ce vss vss vdd vdd csb0 sky130_fd_sc_hd__inv_2
+xceb ce vss vss vdd vdd ceb sky130_fd_sc_hd__inv_2
+xeval ceb pdib vss vss vdd vdd eval sky130_fd_sc_hd__and2_4 $ two 8 um tails and the precharge gates
+xcsd ce vss vss vdd vdd csd sky130_fd_sc_hd__clkdlybuf4s25_1
+xcsb csd vss vss vdd vdd csb sky130_fd_sc_hd__inv_4
+xcsb0 csd vss vss vdd vdd csb0 sky130_fd_sc_hd__inv_2
 xcs csb0 vss vss vdd vdd cs sky130_fd_sc_hd__inv_4
 
 * AMPLIFY PHASE
@@ -111,6 +115,8 @@ cw11 inp vss 20f
 cw12 inn vss 20f
 cw13 ce vss 5f
 cw14 cs vss 5f
+cw26 ceb vss 2f
+cw27 csd vss 2f
 cw15 csb vss 5f
 cw16 amp vss 5f
 cw17 ampb vss 5f
