@@ -12,9 +12,10 @@ wave::main frontend {
     set skip [wave::count [lindex $argv 0] SKIP]
     set count [wave::count [lindex $argv 1] COUNT]
     set data [wave::load [wave::runFile frontend.dat]]
-    residue::print [residue::summary [residue::samples $data $skip $count]]
-
+    set summary [residue::summary [residue::samples $data $skip $count]]
     set settle [settling::longHold $data]
+
+    residue::print $summary
     wave::figure settle_error_mv [expr {1000 * [dict get $settle error]}]
     wave::figure settle_step_v [dict get $settle step]
 }

@@ -184,5 +184,63 @@ test residue-usage {mdac with one argument} -body {
     signals::run [signals::folder] mdac 3
 } -result {1 {} {mdac: usage: tclsh meas/mdac.tcl SKIP COUNT}}
 
+# FRONT END
+
+# The residue record with the SHA's clock and output beside it: hold k is low from
+# (k - 0.5) x 100 ns to k x 100 ns and holds 0.2 k V, and the last hold, from
+# (count + 0.5) x 100 ns to the end 150 ns later, reads final + error until 45 ns
+# after its edge and final after that.
+proc frontendRecord {path levels decisions residues vref final error} {
+    set count [llength $levels]
+    set last [expr {($count + 0.5) * 100e-9}]
+    set stop [expr {$last + 150e-9}]
+    set toggles {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend toggles [expr {($k - 0.5) * 100e-9}] [expr {$k * 100e-9}]
+    }
+    lappend toggles $last
+    set breakpoints [signals::breakpoints $toggles]
+    for {set k 1} {$k <= $count} {incr k} {
+        foreach t [list [expr {$k * 100e-9 - 48e-9}] [expr {$k * 100e-9}] \
+                [expr {$k * 100e-9 + 2e-9}] [expr {$k * 100e-9 + 50e-9}]] {
+            lappend breakpoints [expr {$t - 0.1e-9}] [expr {$t + 0.1e-9}]
+        }
+    }
+    set rows {}
+    foreach t [signals::grid $stop 0.5e-9 $breakpoints] {
+        lassign [signals::hold $toggles $t] index edge
+        if {$index < 0} {
+            set outd 0.0
+        } elseif {$index < $count} {
+            set outd [expr {0.2 * ($index + 1)}]
+        } else {
+            set outd [expr {$t < $edge + 45e-9 ? $final + $error : $final}]
+        }
+        lappend rows [list $t [signals::level $toggles $t] $outd \
+            {*}[residueLevels $levels $decisions $residues $vref $count $t]]
+    }
+    signals::write $path {time clk outd ce rescapture vin res vref hi lo} $rows
+}
+
+test residue-frontend {residues and the long hold's settling from one record} -body {
+    set folder [signals::folder]
+    frontendRecord [file join $folder frontend.dat] $levels $decisions \
+        [residues $levels $decisions 0.499 1e-3 0.010] 0.499 0.5 0.3e-3
+    lassign [signals::run $folder frontend 0 9] code out err
+    set figures [signals::figures $out]
+    list $code [summary $figures] [format %.4f [dict get $figures settle_error_mv]] \
+        [format %.4f [dict get $figures settle_step_v]]
+} -result {0 {0.4810 10.0000 0.491481 3 3 3} 0.3000 -1.3000}
+
+test residue-frontend-missing {frontend with frontend.dat missing} -body {
+    signals::run [signals::folder] frontend 0 9
+} -match glob -result {1 {} {frontend: * not found in *}}
+
+test residue-frontend-clock {frontend without the SHA's clock} -body {
+    set folder [record $levels $decisions 0 0]
+    file rename [file join $folder mdac.dat] [file join $folder frontend.dat]
+    signals::run $folder frontend 0 9
+} -match glob -result {1 {} {frontend: frontend.dat has no column 'clk'*}}
+
 signals::cleanup
 cleanupTests
