@@ -34,9 +34,12 @@ SPEC_DIR ?= build/signoff/lifsha/spec
 SETTLE_CORNER ?= ss_cold
 SFDR_CORNER ?= ss_cold
 WAKE_CORNER ?= ss_hot
+MDAC_SPEC_DIR ?= build/signoff/lifsha_mdac/spec
+RESIDUE_CORNER ?= ss_hot
 
 plots:
-	$(TCLSH) scripts/plots.tcl $(SPEC_DIR) $(SETTLE_CORNER) $(SFDR_CORNER) $(WAKE_CORNER)
+	$(TCLSH) scripts/plots.tcl $(SPEC_DIR) $(SETTLE_CORNER) $(SFDR_CORNER) $(WAKE_CORNER) \
+		$(MDAC_SPEC_DIR) $(RESIDUE_CORNER)
 
 test:
 	$(TCLSH) scripts/test.tcl

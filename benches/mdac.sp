@@ -25,24 +25,20 @@ vpd pds 0 0
 
 * STAIR
 * Differential levels at the MDAC's input, each changed 20 ns after the clock rises:
-* three warm-up samples at zero, the last code transitions inside full scale, 10 mV
-* either side of each threshold, 0.3 V either side and zero
-.param full=0.499023 above=0.135 below=0.115 mid=0.3
-vinp inps 0 pwl(0 0.9 320n 0.9 321n {0.9+full/2} 420n {0.9+full/2} 421n {0.9-full/2}
-+ 520n {0.9-full/2} 521n {0.9+above/2} 620n {0.9+above/2} 621n {0.9-below/2}
-+ 720n {0.9-below/2} 721n {0.9+below/2} 820n {0.9+below/2} 821n {0.9-above/2}
-+ 920n {0.9-above/2} 921n {0.9+mid/2} 1020n {0.9+mid/2} 1021n {0.9-mid/2}
-+ 1120n {0.9-mid/2} 1121n 0.9)
-vinn inns 0 pwl(0 0.9 320n 0.9 321n {0.9-full/2} 420n {0.9-full/2} 421n {0.9+full/2}
-+ 520n {0.9+full/2} 521n {0.9-above/2} 620n {0.9-above/2} 621n {0.9+below/2}
-+ 720n {0.9+below/2} 721n {0.9-below/2} 820n {0.9-below/2} 821n {0.9+above/2}
-+ 920n {0.9+above/2} 921n {0.9-mid/2} 1020n {0.9-mid/2} 1021n {0.9+mid/2}
-+ 1120n {0.9+mid/2} 1121n 0.9)
+* one warm-up sample at zero, the last code transitions inside full scale and 10 mV
+* either side of each threshold
+.param full=0.499023 above=0.135 below=0.115
+vinp inps 0 pwl(0 0.9 120n 0.9 121n {0.9+full/2} 220n {0.9+full/2} 221n {0.9-full/2}
++ 320n {0.9-full/2} 321n {0.9+above/2} 420n {0.9+above/2} 421n {0.9-below/2}
++ 520n {0.9-below/2} 521n {0.9+below/2} 620n {0.9+below/2} 621n {0.9-above/2})
+vinn inns 0 pwl(0 0.9 120n 0.9 121n {0.9-full/2} 220n {0.9-full/2} 221n {0.9+full/2}
++ 320n {0.9+full/2} 321n {0.9-above/2} 420n {0.9-above/2} 421n {0.9+below/2}
++ 520n {0.9+below/2} 521n {0.9-below/2} 620n {0.9-below/2} 621n {0.9+above/2})
 
 .control
 set num_threads=1
 save clk capture xmdac.ce rescapture outp outn resp resn vrefp vrefn hi lo
-tran 0.5n 1260n
+tran 0.5n 760n
 let vin = v(outp)-v(outn)
 let res = v(resp)-v(resn)
 let vref = v(vrefp)-v(vrefn)

@@ -264,7 +264,7 @@ one reviewer who had no part in it, and TR-R4 and TR-R5 are the findings of that
 reading that concern the same parts. TR1, TR2, TR7 and TR-R1 to TR-R3, on noise and
 power, are covered by the noise step that follows them (``runs/noise_budget.rst``).
 TR6, settling at a pipeline stage's feedback factor, belongs to the MDAC step after the
-specification and is not covered yet.
+specification, and its row is in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,10 @@ that step, a hold-loop kick at ff_hot with mismatch that did not come back
 two steps beyond the specification were then read by one reviewer who had no part in
 them. SP-R1 and SP-R4 are the findings of that reading that concern the drawn signal
 path, and are covered by the step that drew it. SP-R1 also concerns the MDAC's
-amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covered yet.
+amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step, which covers them with
+TR6 in ``signoff/lifsha_mdac.toml``. Its figures come from the clean-clone CI run at
+@CIRUN@, on the SHA's extracted signal path with the MDAC as schematics and its switches
+as their extraction.
 
 .. list-table::
    :header-rows: 1
@@ -432,8 +435,10 @@ amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covere
        lifsha_boot_drive), and capture.sp's next stage is a bench cell of its own,
        ``next_sample``. No instance passes parameters to a cell with a layout key, and
        lifsha_boot and lifsha_sampler are leaves of the cell list. The MDAC's
-       amplifier is not built yet.
-     - every bench of the four configurations runs in the CI run at 8db4723. The
+       amplifier, lifsha_amp_mdac, is written at build time from the SHA's amplifier
+       netlist with Cm1 of 9 units (``scripts/amp_mdac.tcl``), so that the two share
+       one core and the drawn lifsha_amp keeps its sizes and its LVS.
+     - every bench of the five configurations runs in the CI run at @CIRUN@. The
        model bench writes its own decks and first stopped on the sampler's flat
        netlist (``doc/failures.rst``).
    * - SP-R4
@@ -446,3 +451,40 @@ amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step and are not covere
        cells' own planted slips, ``boot_cap_drawn_small.patch`` and
        ``sampler_unit_small.patch``, build the same way.
      - the faults in the CI run at 8db4723 (``runs/faults.rst``).
+   * - SP-R2
+     - At the end of the MDAC's amplify phase its Cs and Cf bottom plates hold the
+       previous sample on average. Connected to the SHA's outputs at the next hold,
+       they would pull each output to about half the previous value, and a hold of
+       -0.5 V after +0.5 V would start 0.76 V from its target, past 40 ns at ss_cold.
+     - blocks
+     - The amplify phase ends as the clock falls, 2.5 ns (tt) before capture rises,
+       and the next stage samples there. In the gap the Cs and the Cf bottom plates
+       are shorted p to n and the MDAC's outputs are shorted, so that the SHA's next
+       hold starts on a load at common mode.
+     - sha_settle_loaded, settle's pattern with the MDAC as the SHA's load, at every
+       corner: @SETTLE@.
+   * - SP-R3
+     - The residue error over mismatch included the amplifier's offset, about 10 mV
+       sigma at the MDAC's output, ten times the 0.98 mV limit, although an offset is
+       only an offset of the converter.
+     - blocks verification
+     - ``meas/residue.tcl`` removes each run's common offset before it judges the
+       residue, and prints the offset apart. The offset stays in residue_range.
+     - mdac_residue_error_mismatch over 20 samples at tt: @MISMATCH@;
+       ``tests/meas/residue.test`` (10 mV of offset and 0.5 mV of gain error, both
+       orders, the pins' own reference).
+   * - SP-R5
+     - The plan's MDAC noise estimate used the amplifier's noise at tt. At ff_hot,
+       with the 1/(beta Cm1) scaling and the sampled term at cap low, it comes to about
+       245 uV with Cm1 halved and 251 uV with 8 units.
+     - costs margin
+     - Cm1 of 9 units in lifsha_amp_mdac.
+     - mdac_noise at every corner: @NOISE@.
+   * - TR6
+     - No bench showed settling at a pipeline stage's feedback factor, which is about
+       0.46 for the MDAC against the SHA's 0.96.
+     - costs margin
+     - The MDAC's amplifier has Cm1 of 9 units for its own feedback factor, and its
+       loop is read at that factor.
+     - residue_error at every corner (@RESIDUE@) and mdac_phase_margin
+       (@PM@).

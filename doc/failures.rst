@@ -536,3 +536,62 @@ while drawing, name no inner net.
 (``bench::flatNames`` in ``model/bench.tcl``, with its tests in
 ``tests/meas/bench.test``); its noise deck then reads 189.8 uV at tt, as the noise
 bench does.
+
+Comparator kickback in the MDAC's sample
+----------------------------------------
+
+The first run of the MDAC alone with the transistor comparators read a residue error
+of 5.41 mV at tt (``mdac``), against 0.29 mV with a behavioural stand-in for the
+sub-ADC, and the errors grew with the input (5.3 mV at full scale, 1.5 mV near the
+thresholds).
+
+*Cause:* the comparators fired on capture's fall, one gate before the summing-node
+switches opened, and their evaluation pulled the input differentially by about 3 mV
+for 0.3 ns while the sample was taken.
+
+*Fix:* the comparators fire two gates after the summing nodes open, so that their
+kickback reaches only the bottom plates, whose charge no longer counts. The SHA's
+output stays held at least 0.5 ns after capture falls, which covers the two gates.
+The residue error came to 0.30 mV.
+
+Input switches' charge on the comparators
+-----------------------------------------
+
+With the comparators moved, the levels 10 mV outside each threshold (plus and minus
+135 mV) were decided as D = 0 at tt (``mdac``). The comparators alone put their
+thresholds within 2.2 mV of plus and minus Vref/4.
+
+*Cause:* the input switches opened together with the comparators' evaluation, and
+their channel and bootstrap charge moved the comparators' inputs by a few mV while the
+comparators integrated.
+
+*Fix:* the input switches open after a clock delay buffer, 0.4 ns (tt) after the
+decision starts and before the amplify phase, which begins about 0.6 ns later. Every
+level of the stair then decides as its ideal D at tt.
+
+Residue read in the next stage's feedthrough
+--------------------------------------------
+
+The first front-end runs read the residue as rescapture fell, and the errors carried a
+term that changed with the residue, up to 0.25 mV (``frontend`` at tt).
+
+*Cause:* rescapture's falling edge couples through the next stage's own switch driver
+into the MDAC's outputs, about 0.4 mV differential at full scale, before that switch
+has opened. It is the next stage's sampling error, not the MDAC's.
+
+*Fix:* the residue is read 0.5 ns before rescapture falls, where the output has
+settled and the next stage's clock has not yet moved it.
+
+Sub-ADC hysteresis and tap sag
+------------------------------
+
+The comparators' first cut showed 12 mV of hysteresis (``comp``), and with 0.46 pF on
+each ladder tap the thresholds read 10% narrower than plus and minus Vref/4.
+
+*Cause:* the SR latch's gates loaded the two StrongARM outputs by an amount that
+depended on the last decision, and the taps sagged 18 mV when both comparators
+evaluated.
+
+*Fix:* a buf_1 between each StrongARM output and the SR latch, and 2 pF on each tap,
+which leaves 5 mV of sag that recovers long before the next decision and about 1.5 mV
+between the taps.

@@ -562,3 +562,43 @@ this machine, the deck of 6abdc09 and the deck of the run above each took 5195 a
 time points, and 66 to 70 s of device load time (``rusage all``); the elapsed times,
 105 and 130 s before and 130 and 137 s after, show how much the machine moved between
 runs. Merging the sampler's fingers, as the amplifier's are, was therefore not done.
+
+Estimated wire loads of the MDAC's amplifier
+--------------------------------------------
+
+lifsha_amp_mdac is not drawn, so ``scripts/amp_mdac.tcl`` adds estimated wire loads to
+the netlist it writes. They are read off the merged extraction of the drawn lifsha_amp
+(``build/extracted_merged/lifsha_amp.spice`` of ``make layout`` at 32d2159), rounded up,
+with the fringe of the outer Miller array scaled to its 9 of 17 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net, to
+     - lifsha_amp, extracted, fF
+     - lifsha_amp_mdac, estimated, fF
+   * - o1p, o1n to vss
+     - 62.7, 89.4
+     - 65
+   * - o2p, o2n to vss
+     - 59.2, 52.1
+     - 60
+   * - outp, outn to vss
+     - 74.6, 79.4
+     - 80
+   * - o1n to outp, o1p to outn (outer Miller fringe)
+     - 104.0, 104.0
+     - 55
+   * - o1 to o2 on each side (inner Miller fringe)
+     - 60.7, 62.8
+     - 60
+   * - vcmi to vss
+     - 65.6
+     - 65
+   * - drivep, driven to vss and vdd
+     - 46.7, 45.9
+     - 45
+
+The o1n to vss figure is 27 fF above o1p's, and the estimate takes the mean; the
+MDAC's phase margin at its feedback factor keeps 16 deg over its 55 deg limit in the
+run named in ``doc/datasheet.rst``.

@@ -1,11 +1,13 @@
 # make plots: the datasheet's curves, drawn by gnuplot from the data of a signoff run.
-#   tclsh scripts/plots.tcl SPEC_DIR SETTLE_CORNER SFDR_CORNER WAKE_CORNER
+#   tclsh scripts/plots.tcl SPEC_DIR SETTLE_CORNER SFDR_CORNER WAKE_CORNER [MDAC_SPEC_DIR RESIDUE_CORNER]
 # SPEC_DIR holds one folder a bench and one a corner below it, as signoff leaves them
-# (build/signoff/lifsha/spec). The PNG files go to doc/.
+# (build/signoff/lifsha/spec), and MDAC_SPEC_DIR the same for the MDAC mode. The PNG
+# files go to doc/.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. meas wave.tcl]
 source [file join $here .. meas spectrum.tcl]
+source [file join $here .. meas residue.tcl]
 
 proc runData {spec bench corner file} {
     set path [file join $spec $bench $corner $file]
@@ -32,10 +34,11 @@ proc gnuplot {script} {
 set terminal {set terminal pngcairo size 720,420 font "DejaVu Sans,10" noenhanced}
 
 wave::main plots {
-    if {[llength $argv] != 4} {
-        error "usage: tclsh scripts/plots.tcl SPEC_DIR SETTLE_CORNER SFDR_CORNER WAKE_CORNER"
+    if {[llength $argv] ni {4 6}} {
+        error "usage: tclsh scripts/plots.tcl SPEC_DIR SETTLE_CORNER SFDR_CORNER WAKE_CORNER\
+            \[MDAC_SPEC_DIR RESIDUE_CORNER\]"
     }
-    lassign $argv spec settleCorner sfdrCorner wakeCorner
+    lassign $argv spec settleCorner sfdrCorner wakeCorner mdacSpec residueCorner
     if {[auto_execok gnuplot] eq ""} {
         error "gnuplot is not on PATH"
     }
@@ -134,5 +137,40 @@ set yrange [-100:100]
 plot "$work/wake.txt" using 1:3 with lines lw 2 title "output common mode against vcm", 15 dt 3 lc rgb "red" title "15 mV", -15 dt 3 lc rgb "red" notitle
 unset multiplot}]
 
-    puts "plots: wrote doc/lifsha_settle.png, doc/lifsha_spectrum.png, doc/lifsha_wake.png"
+    set written {doc/lifsha_settle.png doc/lifsha_spectrum.png doc/lifsha_wake.png}
+
+    # RESIDUE
+    # The front end's stair, read as meas/frontend.tcl reads it, against the ideal
+    # transfer with the thresholds at plus and minus Vref/4
+    if {$mdacSpec ne ""} {
+        set data [runData $mdacSpec frontend $residueCorner frontend.dat]
+        set samples [residue::samples $data 3 9]
+        set offset [dict get [residue::summary $samples] offset]
+        set rows [lmap sample $samples {
+            list [dict get $sample vin] [dict get $sample res] \
+                [expr {([dict get $sample error] - $offset) * 1e3}]
+        }]
+        writeColumns $work/residue.txt [lsort -real -index 0 $rows]
+        gnuplot [subst -nocommands {$terminal
+set output "doc/lifsha_residue.png"
+set multiplot layout 2,1
+set grid
+set xrange [-0.55:0.55]
+set yrange [-0.55:0.55]
+set ylabel "residue (V)"
+set format x ""
+ideal(x) = x < -0.125 ? 2*x + 0.5 : (x < 0.125 ? 2*x : 2*x - 0.5)
+set samples 1001
+set key top left
+plot ideal(x) lw 1 dt 2 title "2 Vin - D Vref", "$work/residue.txt" using 1:2 with points pt 7 ps 1.2 title "residue, $residueCorner"
+set format x "%g"
+set xlabel "MDAC input, differential (V)"
+set ylabel "error (mV)"
+set yrange [-1.2:1.2]
+plot "$work/residue.txt" using 1:3 with linespoints pt 7 lw 2 title "residue error, common offset removed", 0.98 dt 3 lc rgb "red" title "0.98 mV", -0.98 dt 3 lc rgb "red" notitle
+unset multiplot}]
+        lappend written doc/lifsha_residue.png
+    }
+
+    puts "plots: wrote [join $written {, }]"
 }
