@@ -549,25 +549,45 @@ thresholds).
 switches opened, and their evaluation pulled the input differentially by about 3 mV
 for 0.3 ns while the sample was taken.
 
-*Fix:* the comparators fire two gates after the summing nodes open, so that their
-kickback reaches only the bottom plates, whose charge no longer counts. The SHA's
-output stays held at least 0.5 ns after capture falls, which covers the two gates.
-The residue error came to 0.30 mV.
+*Fix:* the comparators fire a gate after the summing nodes open (eval is a nor2_4 on
+ce), so that their kickback reaches only the bottom plates, whose charge no longer
+counts. The SHA's output stays held at least 0.5 ns after capture falls. The residue
+error came to 0.30 mV.
 
-Input switches' charge on the comparators
------------------------------------------
+Comparators that lost the input
+-------------------------------
 
-With the comparators moved, the levels 10 mV outside each threshold (plus and minus
-135 mV) were decided as D = 0 at tt (``mdac``). The comparators alone put their
-thresholds within 2.2 mV of plus and minus Vref/4.
+In the MDAC the levels 10 mV from a threshold were decided against the threshold at
+several corners, all four of them at tt once the stair began from the operating
+point (``mdac``), while the comparators alone put their thresholds within 2.2 mV of
+plus and minus Vref/4 (``comp``).
 
-*Cause:* the input switches opened together with the comparators' evaluation, and
-their channel and bootstrap charge moved the comparators' inputs by a few mV while the
-comparators integrated.
+*Cause:* with an 8 um tail both input drains fell to ground within 0.3 ns, before the
+2 um latch had regenerated. The difference that the input pairs had built was gone by
+then, and the coupling between the cross-coupled devices and the loads on the latch
+nodes chose the outcome. The input switches opening during the decision added a few
+mV more.
 
-*Fix:* the input switches open after a clock delay buffer, 0.4 ns (tt) after the
-decision starts and before the amplify phase, which begins about 0.6 ns later. Every
-level of the stair then decides as its ideal D at tt.
+*Fix:* a 2 um tail and a 4 um latch, so that the latch regenerates while the drains
+still differ, and the input switches open a clock delay buffer after ce, when the
+decision is made. The decision takes 0.78 ns at ss_cold in ``comp`` (0.59 ns before),
+and every level of the MDAC-alone stair is decided as the ideal thresholds would
+decide it at every corner.
+
+Gap shorter than planned
+------------------------
+
+The bottom-plate short between the amplify phase and the SHA's next hold lasted
+0.57 ns at tt and 0.50 ns at ff_hot (timing probes on ``mdac``), of which the
+bootstrapped shorts need about 0.3 ns to close.
+
+*Cause:* the gap was a nor4_1 of the clock, the delayed amplify phase, capture and
+pd. Its four series PMOS rose about 1 ns late into the load of two switch drivers and
+three gates, and a clock delay buffer held its start back further.
+
+*Fix:* an or4_2 and an inv_4, with a buf_1 for the flip switches' turn-off. The gap
+now runs from 1.3 ns after the clock falls to 0.2 ns after capture rises, 1.2 ns at tt,
+1.8 ns at ss_cold and 1.0 ns at ff_hot.
 
 Residue read in the next stage's feedthrough
 --------------------------------------------

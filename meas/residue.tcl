@@ -9,6 +9,7 @@ namespace eval residue {
 # Sample k is taken as ce falls, and its residue is read where the next stage samples,
 # 0.5 ns before rescapture next falls, ahead of the next stage's own clock feedthrough.
 # The decision and the reference are read there too. hi wins over lo, as in the sub-DAC.
+# The ideal decision is the one that thresholds at plus and minus Vref/4 would take.
 proc residue::samples {data skip count} {
     variable readAhead
     set file [dict get $data file]
@@ -50,9 +51,16 @@ proc residue::samples {data skip count} {
         } else {
             set decision -1
         }
+        if {$vin > $vref / 4.0} {
+            set ideal 1
+        } elseif {$vin > -$vref / 4.0} {
+            set ideal 0
+        } else {
+            set ideal -1
+        }
         set error [expr {$res - (2.0 * $vin - $decision * $vref)}]
-        lappend results [dict create time $sample vin $vin decision $decision res $res \
-            vref $vref error $error]
+        lappend results [dict create time $sample vin $vin decision $decision ideal $ideal \
+            res $res vref $vref error $error]
     }
     return $results
 }
@@ -72,17 +80,23 @@ proc residue::summary {samples} {
     set worst 0.0
     set range 0.0
     set counts [dict create -1 0 0 0 1 0]
+    set ideals [dict create -1 0 0 0 1 0]
+    set off 0
     foreach sample $samples {
         set worst [expr {max($worst, abs([dict get $sample error] - $offset))}]
         set range [expr {max($range, abs([dict get $sample res]))}]
         dict incr counts [dict get $sample decision]
-    }
-    dict for {decision count} $counts {
-        if {$count == 0} {
-            error "no sample decides D = $decision, so the stair misses part of the range"
+        dict incr ideals [dict get $sample ideal]
+        if {[dict get $sample decision] != [dict get $sample ideal]} {
+            incr off
         }
     }
-    return [dict create error $worst offset $offset range $range counts $counts]
+    dict for {decision count} $ideals {
+        if {$count == 0} {
+            error "no level lies where D = $decision, so the stair misses part of the range"
+        }
+    }
+    return [dict create error $worst offset $offset range $range counts $counts off $off]
 }
 
 proc residue::print {summary} {
@@ -92,4 +106,5 @@ proc residue::print {summary} {
     foreach {decision name} {1 plus 0 zero -1 minus} {
         wave::figure decisions_$name [dict get $summary counts $decision]
     }
+    wave::figure decisions_off [dict get $summary off]
 }

@@ -10,14 +10,13 @@ xpdib pd vss vss vdd vdd pdib sky130_fd_sc_hd__inv_4
 
 * SAMPLING PHASE
 * The SHA holds while capture is high. The summing nodes open first (ce) and the
-* comparators two gates later, so that their kickback misses the sample. The SHA's
-* output stays held 0.5 ns or more after capture falls. The input switches open after
-* the decision, so that their charge misses the comparators' inputs.
+* comparators a gate later, so that their kickback misses the sample. The SHA's output
+* stays held 0.5 ns or more after capture falls. The input switches open after the
+* decision, so that their charge misses the comparators' inputs.
 xcaptureb capture vss vss vdd vdd captureb sky130_fd_sc_hd__inv_1
 xce captureb pdi vss vss vdd vdd ce sky130_fd_sc_hd__nor2_2
-xceb ce vss vss vdd vdd ceb sky130_fd_sc_hd__inv_2
-xeval ceb pdib vss vss vdd vdd eval sky130_fd_sc_hd__and2_4 $ two 8 um tails and the precharge gates
-xcsd ce vss vss vdd vdd csd sky130_fd_sc_hd__clkdlybuf4s25_1
+xeval ce pdi vss vss vdd vdd eval sky130_fd_sc_hd__nor2_4 $ two 8 um tails and the precharge gates
+xcsd ce vss vss vdd vdd csd sky130_fd_sc_hd__clkdlybuf4s50_1
 xcsb csd vss vss vdd vdd csb sky130_fd_sc_hd__inv_4
 xcsb0 csd vss vss vdd vdd csb0 sky130_fd_sc_hd__inv_2
 xcs csb0 vss vss vdd vdd cs sky130_fd_sc_hd__inv_4
@@ -39,8 +38,9 @@ xampoff ampd vss vss vdd vdd ampb sky130_fd_sc_hd__inv_4
 * GAP
 * From the flip switches' opening to capture's rise the Cs and Cf bottom plates are
 * shorted p to n, so that the SHA's next hold starts on a load at common mode.
-xampd2 ampd vss vss vdd vdd ampd2 sky130_fd_sc_hd__clkdlybuf4s25_1
-xgap clk ampd2 capture pdi vss vss vdd vdd gap sky130_fd_sc_hd__nor4_1
+xampd2 ampd vss vss vdd vdd ampd2 sky130_fd_sc_hd__buf_1 $ as long as the flip switches take to open
+xgapor clk ampd2 capture pdi vss vss vdd vdd gapor sky130_fd_sc_hd__or4_2 $ a nor4 rose 1 ns late into its load
+xgap gapor vss vss vdd vdd gap sky130_fd_sc_hd__inv_4
 xgapb gap vss vss vdd vdd gapb sky130_fd_sc_hd__inv_2
 xrstb ce gap vss vss vdd vdd rstb sky130_fd_sc_hd__nor2_4
 xrst rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
@@ -115,8 +115,8 @@ cw11 inp vss 20f
 cw12 inn vss 20f
 cw13 ce vss 5f
 cw14 cs vss 5f
-cw26 ceb vss 2f
 cw27 csd vss 2f
+cw28 gapor vss 2f
 cw15 csb vss 5f
 cw16 amp vss 5f
 cw17 ampb vss 5f

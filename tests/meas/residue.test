@@ -87,6 +87,9 @@ proc record {levels decisions gain offset {vref 0.499}} {
 }
 
 proc summary {figures} {
+    if {[dict get $figures decisions_off] != 0} {
+        error "decisions_off is [dict get $figures decisions_off]"
+    }
     list [format %.4f [dict get $figures residue_error_mv]] \
         [format %.4f [expr {round(1e4 * [dict get $figures residue_offset_mv]) / 1e4}]] \
         [format %.6f [dict get $figures residue_range_v]] \
@@ -175,10 +178,18 @@ test residue-unread {a residue that is never read} -body {
     signals::run $folder mdac 0 9
 } -result {1 {} {mdac: mdac.dat: the residue of the sample at 900 ns is never read}}
 
-test residue-coverage {a stair that never decides D = -1} -body {
-    set folder [record {0.3 0.0 0.2} {1 0 1} 0 0]
+test residue-coverage {a stair with no level below -Vref/4} -body {
+    set folder [record {0.3 0.0 -0.1} {1 0 -1} 0 0]
     signals::run $folder mdac 0 3
-} -result {1 {} {mdac: no sample decides D = -1, so the stair misses part of the range}}
+} -result {1 {} {mdac: no level lies where D = -1, so the stair misses part of the range}}
+
+test residue-off {decisions away from the ideal thresholds are counted and judged as taken} -body {
+    set flipped {1 -1 1 1 0 -1 1 -1 -1}
+    set folder [record $levels $flipped 1e-3 0.010]
+    set figures [signals::figures [lindex [signals::run $folder mdac 0 9] 1]]
+    list [format %.4f [dict get $figures residue_error_mv]] [dict get $figures decisions_off] \
+        [dict get $figures decisions_plus] [dict get $figures decisions_zero]
+} -result {0.7290 2 4 1}
 
 test residue-usage {mdac with one argument} -body {
     signals::run [signals::folder] mdac 3
