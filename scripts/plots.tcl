@@ -144,7 +144,7 @@ unset multiplot}]
     # transfer with the thresholds at plus and minus Vref/4
     if {$mdacSpec ne ""} {
         set data [runData $mdacSpec frontend $residueCorner frontend.dat]
-        set samples [residue::samples $data 3 9]
+        set samples [residue::samples $data 3 7]
         set offset [dict get [residue::summary $samples] offset]
         set rows [lmap sample $samples {
             list [dict get $sample vin] [dict get $sample res] \
