@@ -11,11 +11,11 @@ xpdib pd vss vss vdd vdd pdib sky130_fd_sc_hd__inv_4
 * SAMPLING PHASE
 * The SHA holds while capture is high. The summing nodes open first (ce) and the
 * comparators a gate later, so that their kickback misses the sample. The SHA's output
-* stays held 0.5 ns or more after capture falls. The input switches open after the
-* decision, so that their charge misses the comparators' inputs.
+* stays held 0.5 ns or more after capture falls. The input switches open a delay later,
+* as the decision ends, so that their charge misses the comparators' integration.
 xcaptureb capture vss vss vdd vdd captureb sky130_fd_sc_hd__inv_1
 xce captureb pdi vss vss vdd vdd ce sky130_fd_sc_hd__nor2_2
-xeval ce pdi vss vss vdd vdd eval sky130_fd_sc_hd__nor2_4 $ two 8 um tails and the precharge gates
+xeval ce pdi vss vss vdd vdd eval sky130_fd_sc_hd__nor2_4 $ both comparators' tails and precharge gates
 xcsd ce vss vss vdd vdd csd sky130_fd_sc_hd__clkdlybuf4s50_1
 xcsb csd vss vss vdd vdd csb sky130_fd_sc_hd__inv_4
 xcsb0 csd vss vss vdd vdd csb0 sky130_fd_sc_hd__inv_2
@@ -23,11 +23,11 @@ xcs csb0 vss vss vdd vdd cs sky130_fd_sc_hd__inv_4
 
 * AMPLIFY PHASE
 * It runs while the clock is high, from after the comparators decide to the clock's
-* fall, 2.5 ns (tt) before capture rises. rescapture falls as the clock falls, and the
+* fall, 2.3 ns (tt) before capture rises. rescapture falls as the clock falls, and the
 * flip switches open a delay later, so that their charge misses the next stage.
 xk clk vss vss vdd vdd k sky130_fd_sc_hd__buf_2
 xkd1 k vss vss vdd vdd kd1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xkd2 kd1 vss vss vdd vdd kd2 sky130_fd_sc_hd__clkdlybuf4s25_1 ; after the decision at ss_cold
+xkd2 kd1 vss vss vdd vdd kd2 sky130_fd_sc_hd__clkdlybuf4s25_1 $ after the decision at ss_cold
 xampraw k kd2 pdib vss vss vdd vdd ampraw sky130_fd_sc_hd__and3_1
 xrescapture ampraw vss vss vdd vdd rescapture sky130_fd_sc_hd__buf_4
 xampd ampraw vss vss vdd vdd ampd sky130_fd_sc_hd__clkdlybuf4s25_1
