@@ -556,6 +556,295 @@ sky130hd at the slow and fast corners with a 5% derate.
      - 0
      - logic
 
+MDAC mode
+---------
+
+In the MDAC mode the SHA drives lifsha_mdac, a 1.5-bit first stage of a 10-bit
+pipeline, so that the two form the front end of the patch's ADC. lifsha_mdac samples
+the SHA's held output on Cs and Cf (0.5 pF each per side, five 0.1 pF MIM units each)
+while capture is high, which is the 1 pF per side that the SHA is specified into. As
+capture falls, two dynamic comparators on a resistor ladder decide the input against
+plus and minus Vref/4, and while the clock is high the MDAC amplifies. Cf flips onto
+the output and the sub-DAC puts the Cs bottom plates on vrefp and vrefn, on vrefn and
+vrefp, or shorts them together, for D = +1, -1 or 0. The residue is
+
+    Vres = 2 Vin - D Vref,  Vref = vrefp - vrefn = 0.5 V,
+
+within plus and minus Vref for any comparator error under Vref/4. The next stage samples
+the residue as rescapture falls. Its amplifier, lifsha_amp_mdac, is the SHA's with the
+outer Miller capacitor Cm1 at 9 units (1.8 pF) for the MDAC's feedback factor of about
+0.46. It is written at build time from the SHA's amplifier netlist
+(``scripts/amp_mdac.tcl``), so that both share one core, and it carries the estimated
+wire loads of the drawn core (``runs/extraction.rst``). The MDAC has its own
+constant-gm bias, so it powers down and wakes with the SHA's pd pin. Its input, flip
+and short switches are the SHA's drawn lifsha_boot_flip and lifsha_boot_clear cells. The
+rest of the MDAC is a schematic and is not drawn.
+
+::
+
+     SHA outp, outn                         clk  capture  pd
+          |                                  |      |      |
+          +--[input switches, capture]--+    +------v------+-- rescapture
+          |                             |    |  MDAC phases |
+          |    +----------------+     Cs, Cf +--------------+
+          +--->| lifsha_subadc  |--hi, lo--> sub-DAC (vrefp, vrefn, short)
+               | two comparators|            |
+               | and the ladder |     +------v---------+
+               +-------^--------+     | lifsha_amp_mdac |--> resp, resn
+                  vrefp, vrefn        +----------------+      (next stage)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, ground; the benches give the MDAC its own vdd so that its power
+       is read apart
+   * - inp, inn
+     - input
+     - the SHA's outp and outn
+   * - resp, resn
+     - output
+     - the residue, common mode vcm, 0.5 pF of next stage per side
+   * - vrefp, vrefn
+     - input
+     - vcm + 0.25 V and vcm - 0.25 V from a reference buffer; the benches drive each
+       through 100 ohm, and 10 pF between the pins on chip holds them while the Cs
+       plates charge
+   * - vcm
+     - input
+     - 0.9 V, the amplifier's common-mode reference
+   * - clk, capture, pd
+     - input
+     - the SHA's clk and pd pins and its capture output
+   * - hi, lo
+     - output
+     - the comparators' decisions for the pipeline's digital correction, valid from
+       1 ns after capture falls to the next fall: hi above +Vref/4, lo above -Vref/4,
+       D = hi + lo - 1; the sub-DAC takes D = +1 whenever hi is set
+   * - rescapture
+     - output
+     - the next stage's sampling phase, high while the residue may be sampled; the
+       next stage samples as it falls
+
+The MDAC's phases come from the clock pin and capture through sky130_fd_sc_hd cells.
+ph1 is inside the SHA and not on its pins, and the amplify phase must end before ph1
+does, so the clock's own edges set it. The amplify phase ends as the clock falls, where
+the next stage samples, and from then until the SHA's next hold starts the Cs and Cf
+bottom plates are shorted p to n and the outputs are shorted, so that the SHA's hold
+starts on a load at common mode. The comparators fire a gate after the summing nodes
+open, so that their kickback misses the sample, and the input switches open as the
+decision ends. Edges in ns after the clock edge, from probes on the MDAC-alone bench on the
+schematic at 8e1d262:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - edge
+     - tt
+     - ss_cold
+     - ff_hot
+   * - after the clock rises: capture falls
+     - 0.23
+     - 0.33
+     - 0.17
+   * - summing nodes open, the sampling instant (ce falls)
+     - 0.40
+     - 0.58
+     - 0.32
+   * - comparators fire (eval rises)
+     - 0.55
+     - 0.83
+     - 0.43
+   * - input switches open
+     - 1.01
+     - 1.53
+     - 0.78
+   * - amplify phase starts (flip and sub-DAC close)
+     - 1.36
+     - 2.28
+     - 1.05
+   * - after the clock falls: rescapture falls, the next stage samples
+     - 0.36
+     - 0.62
+     - 0.26
+   * - flip switches open
+     - 0.72
+     - 1.15
+     - 0.52
+   * - bottom plates shorted p to n
+     - 1.31 to 2.51
+     - 2.33 to 4.15
+     - 0.89 to 1.89
+   * - capture rises, the SHA's hold starts
+     - 2.32
+     - 3.84
+     - 1.74
+   * - input switches close
+     - 3.51
+     - 5.91
+     - 2.64
+
+A comparator decides in 0.54 ns at tt, 0.78 ns at ss_cold and 0.43 ns at ff_hot for
+10 to 30 mV of overdrive (``comp``), inside the 0.6 to 1.4 ns between the comparators'
+firing and the amplify phase. The input switches open near the end of the decision,
+after the integration that sets it.
+
+Every figure below comes from ``signoff run signoff/lifsha_mdac.toml`` in the
+clean-clone run of ``.ci/run`` at 8e1d262, the worst over tt, ss_cold, ss_hot and ff_hot
+unless the row names one corner. The SHA is its extracted signal path, as under
+Performance, and the MDAC is a schematic with its switches as their extraction. The rows
+are the project's own and are not in the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 12 14 10
+
+   * - row
+     - limit
+     - worst
+     - where
+     - source
+     - bench
+   * - residue_error (front end, common offset removed)
+     - at most 0.98 mV
+     - 0.238 mV
+     - ss_hot
+     - extracted SHA, MDAC schematic
+     - frontend
+   * - residue_range (offset included)
+     - at most 0.5 V
+     - 0.4984 V
+     - ss_cold
+     - extracted SHA, MDAC schematic
+     - frontend
+   * - sha_settle_loaded (settle's pattern, MDAC as the load)
+     - at most 0.5 mV
+     - 0.175 mV
+     - ss_cold
+     - extracted SHA, MDAC schematic
+     - frontend
+   * - mdac_power (tt)
+     - at most 4.0 mW
+     - 3.57 mW
+     - tt
+     - extracted SHA, MDAC schematic
+     - frontend
+   * - mdac_residue_error (MDAC alone)
+     - at most 0.98 mV
+     - 0.313 mV
+     - tt
+     - MDAC schematic
+     - mdac
+   * - mdac_residue_error_mismatch
+     - at most 0.98 mV
+     - 0.530 mV
+     - tt, 20 samples
+     - MDAC schematic
+     - mdac
+   * - comparator_offset
+     - at most 62 mV
+     - 17.9 mV
+     - tt, 20 samples
+     - schematic
+     - comp
+   * - mdac_phase_margin (worse of the input and output breaks)
+     - at least 55 deg
+     - 71.1 deg
+     - ss_hot
+     - MDAC schematic
+     - mdac_pm
+   * - mdac_noise (estimate, at the MDAC's input)
+     - at most 250 uV
+     - 195 uV
+     - ff_hot
+     - MDAC schematic
+     - mdac_noise
+   * - mdac_pd_current
+     - at most 1 uA
+     - 0.0091 uA
+     - ff_hot
+     - MDAC schematic
+     - mdac_pd
+
+The residue error is read 0.5 ns before rescapture falls, against 2 Vin - D Vref with
+Vin the SHA's output as the summing nodes open and Vref the voltage at the MDAC's own
+reference pins. Each run's common offset is taken out first, because it is an offset
+of the whole converter. It is printed apart (0.015 to 0.035 mV in the front end, -24.9 to +31.9 mV
+over the mismatch samples). What is left is mostly finite loop gain, about 0.06% of the
+residue. The front end's stair has three warm-up holds, the last code transitions
+inside full scale (1 LSB of 10 bits inside 1.4 Vpp at the pads), levels 10 mV either
+side of each threshold and zero, then settle's -0.5 V and +0.5 V holds, whose stretched
+last hold gives sha_settle_loaded. Every level was decided as ideal thresholds would
+decide it, at every corner. The MDAC-alone bench feeds the same levels, without zero,
+through 50 ohm on the SHA's phase generator, after one warm-up sample.
+
+.. image:: lifsha_residue.png
+   :alt: Residue against the MDAC's input over the stair
+
+The residue and its error over the front end's stair at ss_hot, the corner of
+the largest residue error, from the run above.
+
+Noise
+~~~~~
+
+The MDAC's noise referred to its input is an estimate from .noise in the amplify phase,
+divided by the closed-loop gain of 2, plus the kT/C that it samples on Cs + Cf, because
+ngspice has no periodic noise analysis. The MDAC's input is the SHA's output, so the
+front end's noise at the SHA's output is the root sum of squares of the SHA's own
+(the noise row under Performance) and the MDAC's. At 10 bits over 1.0 Vpp differential
+the quantization noise is 282 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SHA, at its output, uV
+     - MDAC, at its input, uV
+     - front end, at the SHA's output, uV
+   * - tt
+     - 189.8
+     - 171.5
+     - 255.8
+   * - ss_cold
+     - 168.0
+     - 153.0
+     - 227.2
+   * - ss_hot
+     - 202.9
+     - 180.0
+     - 271.2
+   * - ff_hot
+     - 221.5
+     - 194.7
+     - 294.9
+
+Known limits of the mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The amplifier's offset over mismatch takes the residue past Vref at the full-scale
+  code transitions: over the 20 samples at tt of the MDAC alone the common offset reads
+  -24.9 to +31.9 mV and the residue reaches 0.530 V. A pipeline behind needs that much
+  over-range or an offset trim. residue_range holds at every corner without mismatch.
+- Over the same samples, two decided one level 10 mV from a threshold against it, as
+  comparator offsets of 7 mV sigma will. The residue stays right, because it is formed
+  with the decision taken.
+- A comparator's threshold moves with the difference between its input's and the
+  ladder's common mode, by 12 mV for 15 mV and 22 mV for 30 mV at ff_hot (``comp`` with
+  its input common mode raised, outside CI at 8e1d262). The SHA's output common mode is
+  held within 15 mV of vcm (output_cm), and every level of the front end's stair was
+  decided as ideal thresholds would decide it.
+- signoff notes that the front end's operating point converged only through ngspice's
+  transient fallback, the comparators being in evaluation at the start. The three
+  warm-up holds come before any figure is read.
+- The MDAC is not drawn. Its amplifier carries the drawn core's wire loads, and its own
+  nets carry estimates.
+
 Area
 ----
 

@@ -394,7 +394,7 @@ them. SP-R1 and SP-R4 are the findings of that reading that concern the drawn si
 path, and are covered by the step that drew it. SP-R1 also concerns the MDAC's
 amplifier, and SP-R2, SP-R3 and SP-R5 belong to the MDAC step, which covers them with
 TR6 in ``signoff/lifsha_mdac.toml``. Its figures come from the clean-clone CI run at
-@CIRUN@, on the SHA's extracted signal path with the MDAC as schematics and its switches
+8e1d262, on the SHA's extracted signal path with the MDAC as schematics and its switches
 as their extraction.
 
 .. list-table::
@@ -438,7 +438,7 @@ as their extraction.
        amplifier, lifsha_amp_mdac, is written at build time from the SHA's amplifier
        netlist with Cm1 of 9 units (``scripts/amp_mdac.tcl``), so that the two share
        one core and the drawn lifsha_amp keeps its sizes and its LVS.
-     - every bench of the five configurations runs in the CI run at @CIRUN@. The
+     - every bench of the five configurations runs in the CI run at 8e1d262. The
        model bench writes its own decks and first stopped on the sampler's flat
        netlist (``doc/failures.rst``).
    * - SP-R4
@@ -457,12 +457,14 @@ as their extraction.
        they would pull each output to about half the previous value, and a hold of
        -0.5 V after +0.5 V would start 0.76 V from its target, past 40 ns at ss_cold.
      - blocks
-     - The amplify phase ends as the clock falls, 2.5 ns (tt) before capture rises,
-       and the next stage samples there. In the gap the Cs and the Cf bottom plates
+     - The amplify phase ends as the clock falls, 2.0 ns (tt) and 3.2 ns (ss_cold)
+       before capture rises, and the next stage samples there. In the gap the Cs and the Cf bottom plates
        are shorted p to n and the MDAC's outputs are shorted, so that the SHA's next
        hold starts on a load at common mode.
      - sha_settle_loaded, settle's pattern with the MDAC as the SHA's load, at every
-       corner: @SETTLE@.
+       corner: 0.175 mV at ss_cold, against 0.168 mV with the SHA's 1 pF load
+       (settle). The bottom plates are shorted for 1.2 ns at tt, 1.8 ns at ss_cold
+       and 1.0 ns at ff_hot.
    * - SP-R3
      - The residue error over mismatch included the amplifier's offset, about 10 mV
        sigma at the MDAC's output, ten times the 0.98 mV limit, although an offset is
@@ -470,7 +472,7 @@ as their extraction.
      - blocks verification
      - ``meas/residue.tcl`` removes each run's common offset before it judges the
        residue, and prints the offset apart. The offset stays in residue_range.
-     - mdac_residue_error_mismatch over 20 samples at tt: @MISMATCH@;
+     - mdac_residue_error_mismatch over 20 samples at tt: 0.29 to 0.53 mV with common offsets of -24.9 to +31.9 mV;
        ``tests/meas/residue.test`` (10 mV of offset and 0.5 mV of gain error, both
        orders, the pins' own reference).
    * - SP-R5
@@ -479,12 +481,12 @@ as their extraction.
        245 uV with Cm1 halved and 251 uV with 8 units.
      - costs margin
      - Cm1 of 9 units in lifsha_amp_mdac.
-     - mdac_noise at every corner: @NOISE@.
+     - mdac_noise at every corner: 153 to 195 uV, the most at ff_hot.
    * - TR6
      - No bench showed settling at a pipeline stage's feedback factor, which is about
        0.46 for the MDAC against the SHA's 0.96.
      - costs margin
      - The MDAC's amplifier has Cm1 of 9 units for its own feedback factor, and its
        loop is read at that factor.
-     - residue_error at every corner (@RESIDUE@) and mdac_phase_margin
-       (@PM@).
+     - residue_error at every corner (0.08 to 0.24 mV, settled at the read point at ss_cold) and mdac_phase_margin
+       (71.1 to 73.5 deg, the crossover 32 to 58 MHz).

@@ -545,3 +545,84 @@ The new benches cost little: boot 10 CPU seconds, ratio 201, and its planted sli
 boot_cap_drawn_small simulates nothing. The model benches' fits (``model/lag.sp`` and
 ``model/stair.sp``, about 300 s each a corner) are now the largest part of the CPU
 time, thirteen of each in a run.
+
+The MDAC mode
+-------------
+
+``signoff/lifsha_mdac.toml`` runs beside the SHA's configuration under ``nice -n 19``,
+as the drawn blocks' do. Two clean-clone runs, each with ``../shared`` beside it, an
+empty HOME and CI=true, with nothing else simulated on the machine for most of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - wall, min
+     - CPU, min
+   * - before the mode (from the table above)
+     - a4fa16b
+     - 43.7
+     - 259.8
+   * - first, two front-end runs timed out
+     - 846f369
+     - 39.5
+     - 284.0
+   * - second, green
+     - 8e1d262
+     - 37.0
+     - 276.7
+
+In the first run the front end's runs at ss_cold and one other corner sat at the lowest
+priority behind the SHA's benches and passed signoff's 30 minutes of wall time before
+they had their CPU time, so their rows gave no value. The front end, the MDAC alone and
+the comparators now allow 60 minutes. That run also showed the CPU budget was close: with
+the two missing runs it would have come to about 292 CPU minutes. The MDAC-alone bench
+was then cut to one warm-up sample and the six levels at the thresholds and at full
+scale, and the front end to three warm-up holds without the 0.3 V levels.
+
+The mode's benches in the second run (8e1d262):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU, s
+     - wall, s
+   * - frontend (SHA, MDAC and next stage, every corner)
+     - 4
+     - 933
+     - 5631
+   * - mdac (MDAC alone, tt and 20 mismatch samples)
+     - 21
+     - 1396
+     - 7486
+   * - comp (the comparators, 20 mismatch samples)
+     - 20
+     - 587
+     - 1124
+   * - mdac under mdac_refs_crossed
+     - 1
+     - 62
+     - 63
+   * - mdac_pm
+     - 4
+     - 54
+     - 109
+   * - mdac_noise
+     - 4
+     - 12
+     - 27
+   * - mdac_pd (ff_hot)
+     - 1
+     - 42
+     - 82
+
+The mode adds about 51 CPU minutes. The wall times are mostly waiting at the lowest
+priority. The SHA's own benches, with the same decks, took 213 CPU minutes in the second
+run, 219 in the first and 242 at 8db4723 (the bench table above), which is this
+machine's spread. On a day like that of 8db4723 the whole run would come to about 300
+CPU minutes, the budget's edge. The largest items of the mode are the 20 mismatch samples
+of the MDAC alone and the front end at four corners. The comparator bench runs at reltol 1e-4, because at the configuration's
+1e-3 its inputs read 0.3 mV off and decisions near a threshold toggled.

@@ -134,6 +134,45 @@ Open rows and parts that are not built yet are listed in `signoff/pending`, whic
 the ranges (fast and hot at 1.62 V, passives against transistors) with
 `crossings/lifsha_crossings.toml`, outside CI (`runs/crossings.rst`).
 
+## MDAC mode
+
+Beyond the specification, the SHA drives lifsha_mdac (`spice/lifsha_mdac.spice`), a
+1.5-bit first pipeline stage, so that the two form the front end of the patch's ADC. The
+MDAC samples the SHA's held output on Cs = Cf = 0.5 pF per side while capture is high,
+decides it against plus and minus Vref/4 with two dynamic comparators
+(`spice/lifsha_comp.spice`), and while the clock is high amplifies it to
+Vres = 2 Vin - D Vref with lifsha_amp_mdac, the SHA's amplifier with Cm1 at 9 units,
+written from the SHA's netlist at build time. Its pins, timing and figures are in
+`doc/datasheet.rst`.
+
+```
+ clk, pd --> lifsha (the SHA) --outp, outn--> lifsha_mdac --resp, resn--> next stage
+                  |                             ^   |  |       (0.5 pF, on rescapture)
+                  +------------capture----------+   |  +--> hi, lo (digital correction)
+                                    vrefp, vrefn ---+
+```
+
+Figures from `signoff run signoff/lifsha_mdac.toml` in the same clean-clone run, worst
+over the four corners: the SHA as its extracted signal path, the MDAC as a schematic
+with its switches as their extraction. These rows are the project's own and are not in
+the locked limits.
+
+| row | limit | worst | where | bench |
+|---|---|---|---|---|
+| residue_error (front end, common offset removed) | at most 0.98 mV | 0.238 mV | ss_hot | frontend |
+| residue_range (offset included) | at most 0.5 V | 0.4984 V | ss_cold | frontend |
+| sha_settle_loaded (settle's pattern, MDAC as the load) | at most 0.5 mV | 0.175 mV | ss_cold | frontend |
+| mdac_power (tt) | at most 4.0 mW | 3.57 mW | tt | frontend |
+| mdac_residue_error (MDAC alone) | at most 0.98 mV | 0.313 mV | tt | mdac |
+| mdac_residue_error_mismatch | at most 0.98 mV | 0.530 mV | tt, 20 samples | mdac |
+| comparator_offset | at most 62 mV | 17.9 mV | tt, 20 samples | comp |
+| mdac_phase_margin (worse of the input and output breaks) | at least 55 deg | 71.1 deg | ss_hot | mdac_pm |
+| mdac_noise (estimate, at the MDAC's input) | at most 250 uV | 195 uV | ff_hot | mdac_noise |
+| mdac_pd_current | at most 1 uA | 0.0091 uA | ff_hot | mdac_pd |
+
+The planted slip of the mode, the sub-DAC's references crossed on one side
+(`tests/faults/mdac_refs_crossed.patch`), fails mdac_residue_error.
+
 ## Use
 
 ```
@@ -141,13 +180,15 @@ make layout      # draws the switches, the sampler and the amplifier core, build
                  # extracts the core with parallel fingers merged,
                  # build/extracted_merged/lifsha_amp.spice
 make ctrl        # synthesises lifsha_ctrl, build/spice/lifsha_ctrl.spice for the benches
+make amp-mdac    # writes the MDAC's amplifier from the SHA's, build/spice/lifsha_amp_mdac.spice
 make sim         # func and sfdr at typical, with their figures
 make flow        # lifsha_ctrl through the stock OpenROAD flow, with its slacks
-make test        # layout, logic netlist, unit tests, signoff run on every configuration
-                 # (the drawn blocks' beside the whole SHA's, at the lowest priority),
+make test        # layout, logic netlist, MDAC amplifier, unit tests, signoff run on every
+                 # configuration (the drawn blocks' and the MDAC mode's beside the whole
+                 # SHA's, at the lowest priority),
                  # pending list, CPU time of every bench and of the whole run
 make layout-png  # the layout pictures in doc/ from the built GDS
-make plots       # the datasheet's curves from the last signoff run (needs gnuplot)
+make plots       # the datasheet's curves from the last signoff runs (needs gnuplot)
 ```
 
 `.ci/run` installs the Debian packages it needs (tcl8.6, tcllib, make), checks that the
@@ -173,7 +214,7 @@ machine's tools are on PATH, and calls `make test`.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, lifsha.spice on top |
+| spice/ | one block a file, lifsha.spice on top of the SHA and lifsha_mdac.spice of the MDAC mode |
 | rtl/ | lifsha_ctrl, the ready logic |
 | model/ | the real-number SystemVerilog model and its fitting bench |
 | tb/ | the logic bench around the model and the reset test, in Icarus |
