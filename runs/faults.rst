@@ -537,3 +537,12 @@ was caught:
   area=96.04 in the layout". It simulates nothing; it costs one ``make layout`` and the
   three cells' LVS.
 - ready_short fails the logic bench (18 failed checks) as before.
+
+The MDAC mode
+-------------
+
+``tests/faults/mdac_refs_crossed.patch``, in ``signoff/lifsha_mdac.toml``, crosses the
+two reference wires of the sub-DAC's n side, so that for D = +1 or -1 both Cs plates go
+to one reference. It runs the MDAC-alone bench once, at tt, where mdac_residue_error
+sits, and in the clean-clone run at 8e1d262 the residue error read 450.1 mV against the
+0.98 mV limit (the residue range 0.966 V), so the slip is caught. It cost 62 CPU seconds.

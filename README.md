@@ -152,9 +152,10 @@ written from the SHA's netlist at build time. Its pins, timing and figures are i
                                     vrefp, vrefn ---+
 ```
 
-Figures from `signoff run signoff/lifsha_mdac.toml` in the same clean-clone run, worst
-over the four corners: the SHA as its extracted signal path, the MDAC as a schematic
-with its switches as their extraction. These rows are the project's own and are not in
+Figures from `signoff run signoff/lifsha_mdac.toml` in the clean-clone run of `.ci/run`
+at 8e1d262, whose `signoff/lifsha.toml` figures are those above to the digits shown,
+worst over the four corners: the SHA as its extracted signal path, the MDAC as a
+schematic with its switches as their extraction. These rows are the project's own and are not in
 the locked limits.
 
 | row | limit | worst | where | bench |
