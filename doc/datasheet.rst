@@ -576,7 +576,7 @@ outer Miller capacitor Cm1 at 9 units (1.8 pF) for the MDAC's feedback factor of
 0.46. It is written at build time from the SHA's amplifier netlist
 (``scripts/amp_mdac.tcl``), so that both share one core, and it carries the estimated
 wire loads of the drawn core (``runs/extraction.rst``). The MDAC has its own
-constant-gm bias, so it powers down and wakes with the SHA's pd pin. Its input, flip
+constant-gm bias and takes the SHA's pd pin. Its input, flip
 and short switches are the SHA's drawn lifsha_boot_flip and lifsha_boot_clear cells. The
 rest of the MDAC is a schematic and is not drawn.
 
@@ -624,7 +624,7 @@ rest of the MDAC is a schematic and is not drawn.
    * - hi, lo
      - output
      - the comparators' decisions for the pipeline's digital correction, valid from
-       1 ns after capture falls to the next fall: hi above +Vref/4, lo above -Vref/4,
+       1.5 ns after capture falls to the next fall: hi above +Vref/4, lo above -Vref/4,
        D = hi + lo - 1; the sub-DAC takes D = +1 whenever hi is set
    * - rescapture
      - output
@@ -844,6 +844,9 @@ Known limits of the mode
   warm-up holds come before any figure is read.
 - The MDAC is not drawn. Its amplifier carries the drawn core's wire loads, and its own
   nets carry estimates.
+- No bench times the MDAC's wake-up after pd falls. Its power-down current is read
+  (mdac_pd_current), and the front end starts every bench from the operating point with
+  pd low.
 
 Area
 ----
