@@ -627,7 +627,7 @@ The mode adds about 51 CPU minutes. The wall times are mostly waiting at the low
 priority. The SHA's own benches, with the same decks, took 213 CPU minutes in the second
 run, 219 in the first and 242 at 8db4723 (the bench table above), which is this
 machine's spread. The third run's figures of the mode equal the second's to every digit of
-signoff's tables. On a day like that of 8db4723 the whole run would come to about 300
+signoff's table. On a day like that of 8db4723 the whole run would come to about 300
 CPU minutes, the budget's edge. The largest items of the mode are the 20 mismatch samples
 of the MDAC alone and the front end at four corners. The comparator bench runs at reltol 1e-4, because at the configuration's
 1e-3 its inputs read 0.3 mV off and decisions near a threshold toggled.
