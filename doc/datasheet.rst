@@ -638,8 +638,8 @@ the next stage samples, and from then until the SHA's next hold starts the Cs an
 bottom plates are shorted p to n and the outputs are shorted, so that the SHA's hold
 starts on a load at common mode. The comparators fire a gate after the summing nodes
 open, so that their kickback misses the sample, and the input switches open as the
-decision ends. Edges in ns after the clock edge, from probes on the MDAC-alone bench on the
-schematic at 8e1d262:
+decision ends. Edges in ns after the clock edge, from a copy of the MDAC-alone bench that
+saves the phase nets, run with ``signoff sim`` at 8e1d262 outside CI (MDAC schematic):
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,8 @@ schematic at 8e1d262:
      - 2.64
 
 A comparator decides in 0.54 ns at tt, 0.78 ns at ss_cold and 0.43 ns at ff_hot for
-10 to 30 mV of overdrive (``comp``), inside the 0.6 to 1.4 ns between the comparators'
+10 to 30 mV of overdrive (``signoff sim`` of ``comp`` at b9dc374, whose comparator
+8e1d262 keeps, outside CI, schematic), inside the 0.6 to 1.4 ns between the comparators'
 firing and the amplify phase. The input switches open near the end of the decision,
 after the integration that sets it.
 
