@@ -184,6 +184,9 @@ as signoff's extraction of their layout, the drawn amplifier core as its extract
 parallel fingers merged, all with their capacitances, and the phase generator and the
 bias as schematics ("extracted signal path"); the drawn switches alone ("extracted
 switches"); the schematics alone ("schematic"); or the real-number model ("model").
+The phase generator's kit cells are simulated as the kit's transistor netlists, without
+junction areas or wiring, so the hold phase starts earlier than with the drawn cells, and
+settle at ss_cold, the corner with the least margin, reads low.
 lifsha_ctrl is simulated as its synthesised sky130_fd_sc_hd cells in every full-SHA
 bench.
 
@@ -384,6 +387,8 @@ bench.
      - routed lifsha_ctrl
      - flow
 
+At ss_cold a mismatch sample can miss settle's 0.5 mV at 40 ns.
+
 .. image:: lifsha_settle.png
    :alt: Settling of the stretched hold at the slowest corner
 
@@ -394,7 +399,8 @@ apart, which is the step_v that the bench prints. The outputs are shorted to eac
 in every sampling phase, so each hold starts from about zero and its own transition is
 0.5 V, not a 1.0 V slew. The output passes 10% of that transition 7.4 ns after the hold
 edge and 90% at 20.4 ns, overshoots by 1.2 mV at 30.9 ns, and settles linearly from
-there, inside 0.5 mV from 35.9 ns and at 0.17 mV by 40 ns.
+there, inside 0.5 mV from 35.9 ns and at 0.17 mV by 40 ns, with the phase generator's
+cells as plain netlists; the drawn cells start the hold later.
 
 .. image:: lifsha_spectrum.png
    :alt: 64-point spectra of the sfdr record

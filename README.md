@@ -66,9 +66,12 @@ at 8db4723, recorded in `doc/datasheet.rst`, worst over the corners tt, ss_cold,
 and ff_hot. "Extracted signal path" means the input switches and the sampler as signoff's
 extraction of their drawn cells and lifsha_amp as its merged extraction (capacitance
 only), with lifsha_ctrl as its synthesised cells and the phase generator and the bias as
-schematics. Mismatch rows are over 20 fixed-seed samples at tt. The phase generator's and
-the bias's rows do not involve the drawn cells, and the model, logic and flow rows name
-their own source.
+schematics. The phase generator's kit cells are simulated as the kit's transistor
+netlists, without junction areas or wiring, so the hold phase starts earlier than with
+the drawn cells, and settle at ss_cold, the corner with the least margin, reads low.
+Mismatch rows are over 20 fixed-seed samples at tt. At ss_cold a mismatch sample can miss
+settle's 0.5 mV at 40 ns. The phase generator's and the bias's rows do not involve the
+drawn cells, and the model, logic and flow rows name their own source.
 
 | row | limit | worst | where | source | bench |
 |---|---|---|---|---|---|
